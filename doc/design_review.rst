@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed twice before design work by reviewers who had no part in it. The first
+review (R1 to R10) worked cases through with the kit's Liberty tables and single-device runs. The
+second (S1 to S5) worked cases through the plan and the specification on paper, without
+simulation. Each finding below gives the failing case, its severity, the fix and the test or run
+that covers it. A finding is open until that test exists and passes.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With SAE low in a write, the access devices pass the write driver's 0 V onto OUT or
+       OUTB, below a NAND SR latch's trip point at tt, ff and fs, so Q takes the written data.
+     - high
+     - The SR latch takes set and reset only while SAE is high.
+     - ``macro`` bench: a read counts in words_ok only if Q holds through the following write.
+   * - R2
+     - The access budget used typical numbers. Flop-based input capture and decode left about
+       0.4 ns against 4.5 ns at ss.
+     - high
+     - Input latches transparent while CLK is low, predecode in the low phase, one gate from CLK
+       to each wordline.
+     - ``macro`` bench, t_access_ns at every corner (ss run pending).
+   * - R3
+     - The kit's sf and fs corners were read the wrong way round.
+     - high
+     - sf (slow PMOS) is the read-margin corner, fs (fast PMOS, slow NMOS) the write and early
+       replica corner. The SNM row runs at -40 and 85 C at every corner.
+     - ``snm`` at both temperatures, ``write_margin`` at fs.
+   * - R4
+     - Three whole-macro runs per corner would cost 1.5 to 2 CPU hours.
+     - medium
+     - One ``macro`` deck prints all four figures, with saved nodes cut to those the post
+       script reads.
+     - Run times in the design notes.
+   * - R5
+     - Replica cells had no defined state after power-up, so DONE could never rise.
+     - high
+     - The active replica cells have their RBL-side node tied to VSS, the others have their
+       gates on VSS.
+     - ``powerup`` bench, row powerup_read_ends.
+   * - R6
+     - Bisecting until the first of four slices flips measures the largest of four offsets and
+       reads sigma low.
+     - high
+     - Each slice has its own split source and bisection in the same run.
+     - ``sa_offset`` bench, offset_mv to offset3_mv.
+   * - R7
+     - Unreset data latches left DW unknown after reset.
+     - medium
+     - Reset sets every sequencer output, DW included.
+     - Reset test of the sequencer (ctrl_sim, not built yet).
+   * - R8
+     - No bench ran back-to-back accesses, and restarting precharge on DONE raced SAE.
+     - medium
+     - Precharge returns at the falling clock edge for reads and writes.
+     - ``macro`` bench (read after read, read after write).
+   * - R9
+     - The model covered a quarter of the access path.
+     - medium
+     - Access time is t_clk_wl + t_wl_sae + t_sa + t_q in the model.
+     - model_agreement (model not built yet).
+   * - R10
+     - The latch's threshold mismatch is about three times what the offset budget assumed.
+     - high
+     - Latch pairs at L = 0.5 um and about 1 um2 a device, resolve time budgeted at 0.5 ns.
+     - ``sa_offset`` over 40 samples, row offset_sigma.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A bisection that steps by ``alterparam`` and ``reset`` can redraw the mismatch at every
+       step, so each step tests another amplifier and sigma reads low.
+     - high
+     - The split is changed with ``alter`` on each slice's source, with no reset, so one
+       mismatch draw holds for the whole search.
+     - ``sa_offset``: a repeated search of one sample gives the same offset.
+   * - S2
+     - Checkerboard reads in address order pass with aliased rows (WL0 with WL2, A[3:1]
+       ignored) and hide a late-closing wordline.
+     - high
+     - After the first write pass the bench reads even words then odd, writing each word's
+       inverse straight after its read and holding D through the next read, then reads all
+       words in order.
+     - ``macro`` bench pattern, ``tests/test_macro.py``.
+   * - S3
+     - The D latches open at the falling edge while WL and WEN are still falling, so opposite
+       data can reach the open cell.
+     - high
+     - The D latches open only after WEN has fallen (their enable is the inverse of CLK or WEN).
+     - ``macro`` bench writes; the routed timing check of DW against WL and WEN waits for the
+       sequencer's flow.
+   * - S4
+     - No run counts wrong reads at a reduced split, so a halved offset would pass unseen.
+     - medium
+     - ``sa_offset`` also reads each slice at a fixed split of 15 mV of both signs, and the
+       yield code compares the wrong reads with its prediction within binomial bounds.
+     - ``python3 -m gulf_sense.offset yieldcheck`` over the 40-sample set.
+   * - S5
+     - With CLK held high in a write, the floating replica bitline leaks down and fires SAE,
+       and Q takes the written data.
+     - high
+     - The replica has its own precharge control (RPRE_B), off only in the high phase of a
+       read.
+     - Long-high write at ff, 85 C (not built yet).

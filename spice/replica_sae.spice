@@ -1,0 +1,76 @@
+* Replica column and sense-enable generator
+
+* REPLICA CELL
+* The bitcell's six devices with its sizes. The RBL-side storage node Q is tied to VSS, so
+* the cell has a defined state from power-up and always discharges RBL while WL is high.
+.subckt replica_cell RBL WL VDD VSS
+* access, as the bitcell
+XAX RBL WL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-down and pull-up of Q, held by QB high, kept for their junctions
+XPD VSS QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPU VSS QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* QB half, driven high by Q at VSS
+XPDB QB VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPUB QB VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* BLB-side access onto VDD, where a precharged BLB would sit
+XAXB VDD WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends replica_cell
+
+* SENSE ENABLE GENERATOR
+.subckt replica_sae RWL RPRE_B SAE DONE VDD VSS
+
+* REPLICA COLUMN
+* Two active cells (XR0, XR1) discharge RBL twice as fast as a bitline and bring it to the trip
+* point about 0.12 ns after WL at ss and fs. One cell adds 0.1 ns to WL to SAE for no gain,
+* because the split at SAE is several hundred mV either way. The idle cells keep Q at VSS too,
+* so their leakage never holds RBL up through a long read clock.
+XR0 RBL RWL VDD VSS replica_cell
+XR1 RBL RWL VDD VSS replica_cell
+XR2 RBL VSS VDD VSS replica_cell
+XR3 RBL VSS VDD VSS replica_cell
+XR4 RBL VSS VDD VSS replica_cell
+XR5 RBL VSS VDD VSS replica_cell
+XR6 RBL VSS VDD VSS replica_cell
+XR7 RBL VSS VDD VSS replica_cell
+XR8 RBL VSS VDD VSS replica_cell
+XR9 RBL VSS VDD VSS replica_cell
+XR10 RBL VSS VDD VSS replica_cell
+XR11 RBL VSS VDD VSS replica_cell
+XR12 RBL VSS VDD VSS replica_cell
+XR13 RBL VSS VDD VSS replica_cell
+XR14 RBL VSS VDD VSS replica_cell
+XR15 RBL VSS VDD VSS replica_cell
+
+* BITLINE LOAD
+* wire over 16 rows, 40 um at 0.2 fF/um
+CRBL RBL VSS 8f
+* column slice drains as on a bitline, all held off: equaliser, write stack, SA access
+XLEQ RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLWR RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLSA RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* REPLICA PRECHARGE
+* same pull-up as a column, so RBL restores with the bitlines
+XPRE RBL RPRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DETECTOR
+* Plain inverter with its trip point near VDD/2 (0.87 V at tt, 0.90 V at fs, 0.68 V at sf).
+* The bitline falls at 3 to 5 V/ns, so the split at SAE is set by the detector and driver delay
+* and not by the trip point, which is kept mid-rail for margin against RWL coupling onto RBL.
+XDETN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XDETP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+
+* SAE DRIVER
+* two stages at a fan-out near 4 into 100 fF of sense amplifiers and wire
+XSE1N SEB DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSE1P SEB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSE2N SAE SEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XSE2P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* DONE DRIVER
+* into 10 fF of wire and the sequencer's inverter
+XDN1N DNB DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDN1P DNB DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN2N DONE DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDN2P DONE DNB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends replica_sae

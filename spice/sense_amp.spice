@@ -1,0 +1,64 @@
+* Footswitched PMOS-accessed voltage-latched sense amplifier with SAE-gated SR latch
+
+.subckt sense_amp BL BLB SAE Q VDD VSS
+
+* ACCESS DEVICES
+* minimum width keeps the latch's own capacitance low (Design Analysis of Latch-Type Sense
+* Amplifiers for SRAMs, section 4.3)
+XPACCBL OUT SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPACCBLB OUTB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LATCH
+* each side is two nfet 2/0.25 in parallel (1 um2, and 4 um is not a characterised width) for
+* matching: nfet mismatch 23.4 mV at 1/0.15 against 4.9 mV at 2/0.5; L 0.5 at 2/0.5 resolved in
+* 1.2 ns at ss against the 0.5 ns budget, L 0.25 in 0.4 ns
+XNLATOUT0 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLATOUT1 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLATOUTB0 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNLATOUTB1 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pfet 2/0.25 (0.5 um2), it conducts only once the split has grown, so half the nfet area;
+* 1/0.25 left the winning output 0.12 ns slower to recover at ss
+XPLATOUT OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPLATOUTB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* FOOTSWITCH
+* 3/0.15 (W/L 20) against 16 for one latch side, so the tail does not starve the latch; wider
+* gains little (Design Analysis of Latch-Type Sense Amplifiers for SRAMs, section 4.2)
+XNFOOT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* OUTPUT SENSING INVERTERS
+* skewed to a low trip point, so the common-mode dip of both outputs at SAE does not set and
+* reset at once; equal on both sides to keep the latch load balanced
+XPSENOUT OUT_LOW OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSENOUT OUT_LOW OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPSENOUTB OUTB_LOW OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSENOUTB OUTB_LOW OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SET AND RESET GATES
+* NAND2 with SAE: a write leaves OUT or OUTB near 0.5 V while SAE is low, and the gate keeps it
+* away from the SR latch, so Q holds across writes
+XPSETSAE SET_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSETOUT SET_B OUTB_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSETOUT SET_B OUTB_LOW NSET VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNSETSAE NSET SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPRSTSAE RESET_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPRSTOUT RESET_B OUT_LOW VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNRSTOUT RESET_B OUT_LOW NRESET VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNRSTSAE NRESET SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SR LATCH
+* NAND pair, 0.84 um series nfets against 0.42 um pfets for about equal edges
+XPHOLDQ HOLD_Q SET_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPHOLDQFB HOLD_Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHOLDQFB HOLD_Q HOLD_QB NHOLDQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNHOLDQ NHOLDQ SET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPHOLDQB HOLD_QB RESET_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPHOLDQBFB HOLD_QB HOLD_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHOLDQBFB HOLD_QB HOLD_Q NHOLDQB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNHOLDQB NHOLDQB RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Q DRIVER
+* drives a dfxtp_1 D pin, 10 fF and 4 fF of wire (about 16 fF) in 0.1 ns at ss
+XPDRV Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNDRV Q HOLD_QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends

@@ -1,0 +1,142 @@
+import numpy as np
+import pytest
+
+from gulf_sense import macro, raw
+from tests import rawfile
+
+VDD = 1.8
+STEP = 20e-12
+
+
+def ideal_run(access=None, split=None, current=None, flip_during_write=None, wrong_read=None):
+    """A macro that behaves as specified, with chosen slow bits, small splits and hungry cycles."""
+    access = access or {}
+    split = split or {}
+    current = current or {}
+    cycles = macro.pattern()
+    stop = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (len(cycles) + 1)) * 1e-9
+    time = np.arange(0, stop + STEP / 2, STEP)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    phase = (time - macro.FIRST_EDGE_NS * 1e-9) % (macro.PERIOD_NS * 1e-9)
+    clock = np.where((time >= macro.FIRST_EDGE_NS * 1e-9 - STEP / 2) & (phase < 5e-9), VDD, 0.0)
+    vectors["v(clk)"] = clock
+    q = np.zeros((16, len(time)))
+    sae = np.zeros_like(time)
+    bitline = np.full((16, len(time)), VDD)
+    bitline_bar = np.full((16, len(time)), VDD)
+    supply = np.zeros_like(time)
+    for index, (operation, word, value) in enumerate(cycles):
+        edge = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 1)) * 1e-9
+        if operation != "read":
+            continue
+        if wrong_read == index:
+            value ^= 0x0100
+        fire = edge + 1.5e-9
+        sae[(time >= fire) & (time < edge + 5e-9)] = VDD
+        for bit in range(16):
+            dv = split.get((index, bit), 0.2)
+            low = bitline if not (value >> bit) & 1 else bitline_bar
+            window = (time >= fire - 0.5e-9) & (time < edge + 5e-9)
+            low[bit][window] = VDD - dv
+            settle = edge + access.get((index, bit), 1.8e-9)
+            q[bit][time >= settle] = VDD if (value >> bit) & 1 else 0.0
+        supply[(time >= edge) & (time < edge + 10e-9)] = -current.get(index, 100e-6)
+    if flip_during_write is not None:
+        index, bit = flip_during_write
+        edge = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 2)) * 1e-9
+        window = (time >= edge + 1e-9) & (time < edge + 1.5e-9)
+        q[bit][window] = VDD - q[bit][window]
+    vectors["v(xdut.sae)"] = sae
+    vectors["i(vdd)"] = supply
+    for bit in range(16):
+        vectors[f"v(q{bit})"] = q[bit]
+        vectors[f"v(xdut.bl{bit})"] = bitline[bit]
+        vectors[f"v(xdut.blb{bit})"] = bitline_bar[bit]
+    return vectors
+
+
+def first_read():
+    return next(i for i, c in enumerate(macro.pattern()) if c[0] == "read")
+
+
+def last_read():
+    return max(i for i, c in enumerate(macro.pattern()) if c[0] == "read")
+
+
+def run_figures(tmp_path, **kwargs):
+    rawfile.write(tmp_path / macro.RAW_NAME, ideal_run(**kwargs))
+    values, _ = macro.figures(raw.read_last(tmp_path / macro.RAW_NAME))
+    return values
+
+
+def test_pattern_covers_both_patterns_with_aliasing_order():
+    cycles = macro.pattern()
+    assert len(cycles) == 64
+    reads = [c for c in cycles if c[0] == "read"]
+    assert len(reads) == 32
+    middle = [c[1] for c in cycles[16:48] if c[0] == "read"]
+    assert middle == [0, 2, 4, 6, 8, 10, 12, 14, 1, 3, 5, 7, 9, 11, 13, 15]
+    assert {c[2] for c in reads[:16]} == {0x5555, 0xAAAA}
+    assert all(c[2] == macro.inverse(macro.checkerboard(c[1])) for c in reads[16:])
+
+
+def test_input_data_holds_through_the_next_read():
+    cycles = macro.pattern()
+    levels = macro.input_levels(cycles)
+    for index in range(17, 47, 2):
+        written = cycles[index][2]
+        held = sum(levels[index + 1][f"D{bit}"] << bit for bit in range(16))
+        assert held == written
+
+
+def test_ideal_macro(tmp_path):
+    values = run_figures(tmp_path)
+    assert values["words_ok"] == 32
+    assert values["t_access_ns"] == pytest.approx(1.8, abs=0.03)
+    assert values["split_mv"] == pytest.approx(200, abs=1)
+    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("which", [first_read, last_read])
+def test_worst_case_found_wherever_it_is(tmp_path, which):
+    index = which()
+    values = run_figures(tmp_path, access={(index, 6): 2.6e-9}, split={(index, 5): 0.095},
+                         current={index: 300e-6})
+    assert values["t_access_ns"] == pytest.approx(2.6, abs=0.03)
+    assert values["split_mv"] == pytest.approx(95, abs=1)
+    assert values["e_read_pj"] == pytest.approx(300e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+
+
+def test_q_disturbed_by_following_write_is_not_counted(tmp_path):
+    index = first_read()
+    values = run_figures(tmp_path, flip_during_write=(index, 3))
+    assert values["words_ok"] == 31
+
+
+def test_wrong_read_is_not_counted(tmp_path):
+    values = run_figures(tmp_path, wrong_read=last_read())
+    assert values["words_ok"] == 31
+
+
+def test_missing_and_truncated_raw_fail(tmp_path):
+    assert macro.main(["post", str(tmp_path)]) == 1
+    rawfile.write(tmp_path / macro.RAW_NAME, ideal_run())
+    blob = (tmp_path / macro.RAW_NAME).read_bytes()
+    (tmp_path / macro.RAW_NAME).write_bytes(blob[: len(blob) // 2])
+    assert macro.main(["post", str(tmp_path)]) == 1
+
+
+def test_post_prints_figures(tmp_path, capsys):
+    rawfile.write(tmp_path / macro.RAW_NAME, ideal_run())
+    assert macro.main(["post", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "words_ok = 32" in out
+    assert (tmp_path / macro.READS_NAME).is_file()
+
+
+def test_missing_clock_edges_fail(tmp_path):
+    vectors = ideal_run()
+    vectors["v(clk)"][len(vectors["time"]) // 2:] = 0.0
+    rawfile.write(tmp_path / macro.RAW_NAME, vectors)
+    with pytest.raises(macro.BenchError):
+        macro.figures(raw.read_last(tmp_path / macro.RAW_NAME))

@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL := build/ctrl
 
-.PHONY: all build ctrl generated tables macro-tt test pytest signoff clean
+.PHONY: all build ctrl generated tables macro-tt yield-check test pytest signoff clean
 
 all: build macro-tt
 
@@ -31,6 +31,13 @@ tables:
 # BENCHES
 macro-tt: build
 	signoff sim signoff/sram16x16.toml macro --corner tt
+
+# The 40-sample offset set at tt, then its reduced-split reads against the yield prediction
+OFFSET_RUNS := build/signoff/yield_check
+yield-check:
+	signoff sim signoff/sram16x16.toml sa_offset --corner tt --out $(OFFSET_RUNS)
+	$(PYTHON) -m gulf_sense.offset summary $(OFFSET_RUNS)/spec/sa_offset/tt_sample_*
+	$(PYTHON) -m gulf_sense.offset yieldcheck $(OFFSET_RUNS)/spec/sa_offset/tt_sample_*
 
 # CI
 test: build pytest signoff

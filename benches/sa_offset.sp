@@ -70,7 +70,7 @@ let supply = v(vdd)
 
 * SEARCH TABLE
 * steps 0 and 1 check both ends of the range, steps 2 to 12 bisect each slice, and steps 13 and
-* 14 read every slice once at +15 mV and once at -15 mV
+* 14 read every slice once at +10 mV and once at -10 mV, about 1.5 sigma
 setplot new
 set searchplot = $curplot
 let supply = op1.supply
@@ -103,11 +103,11 @@ while step < steps
     let phase[step] = 1
   end
   if step = 13
-    let split = vector(4) * 0 + 15
+    let split = vector(4) * 0 + 10
     let phase[step] = 2
   end
   if step = 14
-    let split = vector(4) * 0 - 15
+    let split = vector(4) * 0 - 10
     let phase[step] = 2
   end
 

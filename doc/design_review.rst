@@ -114,13 +114,16 @@ Second review
    * - S4
      - No run counts wrong reads at a reduced split, so a halved offset would pass unseen.
      - medium
-     - ``sa_offset`` also reads each slice at a fixed split of 15 mV of both signs, and the
-       yield code compares the wrong reads with its prediction within binomial bounds.
-     - ``python3 -m gulf_sense.offset yieldcheck`` over the 40-sample set.
+     - ``sa_offset`` also reads each slice at a fixed split of 10 mV of both signs (about 1.5
+       sigma), and the yield code compares the wrong reads with its prediction within binomial
+       bounds.
+     - ``make yield-check``: 40 samples at tt, 24.5 wrong reads predicted of 320, 21 observed,
+       bounds 12 to 40.
    * - S5
      - With CLK held high in a write, the floating replica bitline leaks down and fires SAE,
        and Q takes the written data.
      - high
      - The replica has its own precharge control (RPRE_B), off only in the high phase of a
        read.
-     - Long-high write at ff, 85 C (not built yet).
+     - ``long_write`` bench at ff, 85 C with CLK high for 10 us: SAE peaks at 0.7 mV and Q
+       holds (rows long_write_sae and long_write_q).

@@ -13,7 +13,7 @@ from gulf_sense import raw
 RAW_NAME = "sa_offset.raw"
 SLICES = 4
 RANGE_MV = 64.0
-CHECK_SPLIT_MV = 15.0
+CHECK_SPLIT_MV = 10.0
 WORD_BITS = 16
 
 # PHASES OF THE SEARCH TABLE
@@ -66,6 +66,14 @@ def slice_offset(splits, reads, phase, slice_index=0):
     if low >= high:
         raise OffsetError(f"slice {slice_index}: decisions are not monotonic (0 at {low:g} mV, 1 at {high:g} mV)")
     return 0.5 * (low + high)
+
+
+def check_split(splits, phase):
+    """The fixed split (mV) of the reduced-split reads, the same for every slice and sign."""
+    values = np.unique(np.round(np.abs(splits[phase == PHASE_CHECK]), 6))
+    if len(values) != 1:
+        raise OffsetError(f"reduced-split reads at {values.tolist()} mV, expected one split")
+    return float(values[0])
 
 
 def wrong_reads(splits, reads, phase):
@@ -170,10 +178,17 @@ def command_summary(args):
 
 def command_yieldcheck(args):
     results = _run_dirs(args.dirs)
+    splits = {check_split(*read_table(Path(folder) / RAW_NAME)[1::-1]) for folder in args.dirs}
+    if len(splits) != 1:
+        raise OffsetError(f"the runs read at different fixed splits: {sorted(splits)} mV")
+    split = splits.pop()
+    if args.split is not None and abs(args.split - split) > 1e-6:
+        raise OffsetError(f"--split {args.split:g} mV, but the runs read at {split:g} mV")
     offsets = [value for run, _ in results for value in run]
     observed = sum(wrong for _, wrong in results)
     reads = 2 * SLICES * len(results)
-    check = yield_check(offsets, observed, reads, args.split)
+    check = yield_check(offsets, observed, reads, split)
+    print(f"split_mv = {split:g}")
     print(f"reads = {check['reads']}")
     print(f"predicted_wrong = {check['predicted']:.3f}")
     print(f"observed_wrong = {check['observed']}")
@@ -203,7 +218,7 @@ def main(argv=None):
     summary_parser.set_defaults(handler=command_summary)
     check = commands.add_parser("yieldcheck", help="wrong reads at the reduced split against Phi")
     check.add_argument("dirs", nargs="+")
-    check.add_argument("--split", type=float, default=CHECK_SPLIT_MV, help="fixed split, mV")
+    check.add_argument("--split", type=float, default=None, help="expected fixed split, mV (default: as the runs read)")
     check.set_defaults(handler=command_yieldcheck)
     args = parser.parse_args(argv)
     try:

@@ -8,13 +8,14 @@ VDD = 1.8
 STEP = 20e-12
 
 
-def ideal_run(access=None, split=None, current=None, flip_during_write=None, wrong_read=None):
+def ideal_run(access=None, split=None, current=None, flip_during_write=None, wrong_read=None,
+              extra_ns=0.0):
     """A macro that behaves as specified, with chosen slow bits, small splits and hungry cycles."""
     access = access or {}
     split = split or {}
     current = current or {}
     cycles = macro.pattern()
-    stop = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (len(cycles) + 1)) * 1e-9
+    stop = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (len(cycles) + 1) + extra_ns) * 1e-9
     time = np.arange(0, stop + STEP / 2, STEP)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
     phase = (time - macro.FIRST_EDGE_NS * 1e-9) % (macro.PERIOD_NS * 1e-9)
@@ -132,6 +133,12 @@ def test_post_prints_figures(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "words_ok = 32" in out
     assert (tmp_path / macro.READS_NAME).is_file()
+
+
+def test_idle_edge_after_the_last_access_is_ignored(tmp_path):
+    rawfile.write(tmp_path / macro.RAW_NAME, ideal_run(extra_ns=2.0))
+    values, _ = macro.figures(raw.read_last(tmp_path / macro.RAW_NAME))
+    assert values["words_ok"] == 32
 
 
 def test_missing_clock_edges_fail(tmp_path):

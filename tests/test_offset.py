@@ -166,14 +166,14 @@ def test_wrong_reads_counted(tmp_path):
 def test_yield_check_known_numbers():
     offsets = np.array([-9.0, 9.0] * 20)
     sigma = np.std(offsets, ddof=1)
-    check = offset.yield_check(offsets, observed=15, reads=320)
+    check = offset.yield_check(offsets, observed=15, reads=320, split_mv=15.0)
     expected = 160 * 2 * stats.norm.sf(15.0 / sigma)
     assert check["predicted"] == pytest.approx(expected, rel=1e-9)
     assert check["predicted"] == pytest.approx(15.97, abs=0.02)
     assert check["low"] <= 15 <= check["high"]
     assert check["passed"]
-    assert not offset.yield_check(offsets, observed=40, reads=320)["passed"]
-    assert not offset.yield_check(offsets, observed=2, reads=320)["passed"]
+    assert not offset.yield_check(offsets, observed=40, reads=320, split_mv=15.0)["passed"]
+    assert not offset.yield_check(offsets, observed=2, reads=320, split_mv=15.0)["passed"]
 
 
 def test_yieldcheck_command(tmp_path, capsys):

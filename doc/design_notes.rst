@@ -1,0 +1,59 @@
+Design notes
+============
+
+Each entry is a design failure met on the way, with its cause and the fix taken. Figures name
+the run that gave them and come from schematic simulation unless stated otherwise.
+
+Sense amplifier latch too slow at L = 0.5 um
+--------------------------------------------
+
+The latch pairs were first drawn at nfet_01v8 2/0.5 for matching. At ss, 1.62 V, -40 C the latch
+took 1.2 ns from SAE to 90 % of VDD apart, against 0.5 ns in the budget (scratch run of one
+sense amplifier, 20 fF bitlines). The cause is the low current density of the long channel at
+1.62 V. We moved the latch NMOS to two 2/0.25 devices in parallel on each side (1 um2 a side),
+which resolves in 0.42 ns at ss. The offset sigma stays well inside the limit: 6.27 mV for slice
+0 over the 40-sample set at tt (``signoff sim signoff/sram16x16.toml sa_offset --corner tt``).
+The single 4/0.25 device tried on the way is not a characterised width, so each side is two
+separate instances, which also keeps their mismatch independent.
+
+Precharge release after the wordline
+------------------------------------
+
+With PRE_B from a plain and2_4 on the buffered clock, PRE_B rose about 50 ps after the wordline
+at ss, so precharge fought the selected cell at the start of every access (sequencer SPICE run
+at ss, wordline loads of 38 fF). PRE_B now comes from an o21a_4 that ORs the raw and the
+buffered clock before the enable, so it rises a clock-buffer delay ahead of the wordline and
+falls only after it.
+
+Latch reset lost in synthesis
+-----------------------------
+
+Yosys, reading ``always_latch`` blocks through read_slang, folded the asynchronous reset into the
+latch enable and data, so the mapped latches had no reset pin and DW was unknown after reset.
+The input and data latches are now kit latches with reset (dlrtn_1 and dlrtp_1), instantiated
+in the RTL with behavioural models for simulation.
+
+Replica with one active cell
+----------------------------
+
+With k = 1 the replica took 0.45 ns from WL to SAE at ss and 0.39 ns at fs (scratch replica
+bench, 20 fF bitlines, 100 fF on SAE). Because the bitline split at SAE is set by the detector
+and driver delay, not by k, k = 2 was taken. It gives 0.34 ns at ss with a split of 0.97 V, and
+0.30 ns at fs with 0.86 V.
+
+Measures with ``param=`` in the write-margin deck
+-------------------------------------------------
+
+A ``.meas`` that used ``param=`` came out failed on its second evaluation in the write-margin
+deck, and a failed measure keeps its old value. The deck now takes its figures in
+``.control`` with ``meas`` and ``let``.
+
+Whole-macro run time
+--------------------
+
+The first macro run at tt (sparse solver, 20 ps maximum step) had not finished after 30 minutes
+of CPU. A 10 ns piece of the same deck took 42 s of analysis with the default solver, 17.6 s
+with KLU and 6.9 s with KLU and a 100 ps maximum step. Parsing took about 8 s in ngspice's
+hs compatibility mode, which signoff selects (the same deck took several minutes to parse
+without it). The macro deck now runs with KLU and a 100 ps maximum step; the time
+step control still refines every edge.

@@ -1,0 +1,88 @@
+# sram16x16
+
+sram16x16 is a 16-word by 16-bit synchronous single-port SRAM macro on SKY130 for the L0
+scratchpad of a small processor core. It runs from one supply of 1.62 to 1.98 V between -40 and
+85 C and uses the 1.8 V devices only. The bitcell is a 6T cell under logic rules. Each column is
+read by a footswitched, PMOS-accessed voltage-latched sense amplifier (FSPA-VLSA): its PMOS access
+devices pass the precharged bitlines onto the latch and isolate it when the footswitch fires, so
+the latch never loads the bitlines. A replica column fires the sense amplifiers and ends the
+wordline pulse. A small SystemVerilog sequencer, synthesised to sky130_fd_sc_hd, latches the
+inputs, predecodes the row and times precharge, wordline and write.
+
+```
+ CLK RST_N EN WE A[3:0] D[15:0]                                    Q[15:0]
+   |                                                                  ^
+ +-v--------------------------+  WL[15:0]  +--------------------+     |
+ | sram_ctrl (synthesised):   |----------->| array16x16          |     |
+ | input latches, predecode,  |  RWL       | 16 x 16 bitcell     |     |
+ | WL/RWL gates, PRE_B,       |------+     +---------+----------+     |
+ | RPRE_B, WEN, DW[15:0]      |      |        BL/BLB |x16             |
+ +--^----------+--------------+      |     +---------v----------------+---+
+    | DONE     | PRE_B WEN DW        |     | col_slice4 x4:                 |
+    |          +---------------------+---->| precharge (3 PMOS), write      |
+    |     +-----------------------+  |     | driver, FSPA-VLSA, SAE-gated   |
+    +-----| replica_sae: replica  |<-+     | SR latch and Q driver          |
+          | column, RBL detector, |        +---------------^----------------+
+          | SAE and DONE drivers  |------------ SAE -------+
+          +-----------------------+   (RPRE_B: replica precharge)
+```
+
+## Results
+
+Figures are from the transistor-level schematic (estimated wire loads, junction areas on every
+device) in ngspice, through the project's sign-off tool `signoff`. No block is drawn yet, so no
+figure comes from an extracted layout, and no model figure exists yet.
+
+RESULTS_TABLE
+
+The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
+writing each word's inverse straight after its read, then reads all words back in order. A word
+counts only if it reads right and Q holds through the write that follows. Inputs come through
+sky130_fd_sc_hd__buf_2 drivers with 100 ps edges, and each Q drives a sky130_fd_sc_hd__dfxtp_1
+D pin and 10 fF.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | a rising edge starts an access; 100 MHz, 50 % duty in the benches |
+| RST_N | in | low: every sequencer output idle (WL, RWL, WEN low, DW 0, precharge on) |
+| EN | in | access in this cycle; otherwise the macro idles and Q holds |
+| WE | in | 1 write, 0 read |
+| A[3:0] | in | word address |
+| D[15:0] | in | write data |
+| Q[15:0] | out | read data; changes only in a read, holds across writes and idle cycles, unknown until the first read |
+| VDD, VSS | supply | n-wells on VDD, substrate on VSS |
+
+A, WE, EN and D pass through latches that are transparent while CLK is low, so they must be set
+up before the rising edge and held until the sequencer's clock buffer has risen.
+
+## Building and testing
+
+The project needs ngspice, Yosys (with its built-in `read_slang`), Icarus Verilog, the SKY130 PDK
+under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the
+project's sign-off tool. `signoff` judges the benches against the specification's limits. Only a
+run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
+is listed in `signoff/pending`.
+
+| command | what it does |
+|---|---|
+| `make` | builds from source (sequencer synthesis to kit-cell SPICE, typed-out netlists) and runs the macro bench at tt, printing its figures |
+| `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `make tables` | rebuilds the gm/ID, delay and threshold-mismatch tables in `gulf_sense/tables/` |
+| `make yield-check` | the 40-sample offset set at tt with the reduced-split read count against the yield prediction |
+
+`.ci/run` installs the Python packages and calls `make test`.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| `spice/` | one block a file, hand-written SPICE; `array16x16.spice` and `sram16x16.spice` are typed out by the scripts beside them |
+| `rtl/` | `sram_ctrl.sv`, the sequencer |
+| `synth/` | Yosys script and the netlist-to-SPICE writer for the sequencer |
+| `benches/` | ngspice decks; `macro_io.sp` is written by `python3 -m gulf_sense.macro stimulus` |
+| `gulf_sense/` | sizing tables, raw-file reader, figures of the macro, offset, yield and SNM benches |
+| `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
+| `doc/` | design review table, design notes |
+| `tests/` | pytest tests of the Python code |

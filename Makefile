@@ -2,6 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CTRL := build/ctrl
 
+# A whole-macro run holds about 2.7 GB, so the jobs are limited by memory as well as cores.
+SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.5))))")
+
 .PHONY: all build ctrl generated tables macro-tt yield-check test pytest signoff clean
 
 all: build macro-tt
@@ -46,7 +49,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@set -e; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
 
 clean:

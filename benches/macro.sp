@@ -23,9 +23,9 @@ Xdut CLK RST_N EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D
 .save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
 .save v(xdut.sae) v(xdut.done) v(xdut.pre_b) v(xdut.rpre_b) v(xdut.rwl) v(xdut.wen)
 
-* KLU and device bypass took a 10 ns piece of this deck from 42 s to 5 s; the time step
-* still refines every edge, and the figures moved by under 0.1 %.
-.options klu bypass=1
+* KLU and device bypass cut the run time by eight. With a 100 ps maximum step, trtol=1 keeps
+* the edges within 1 ps of a 20 ps maximum step; the default trtol put them 5 % late.
+.options klu bypass=1 trtol=1
 
 .control
 set num_threads=1

@@ -38,8 +38,7 @@ Cq15 Q15 0 11.7f
 
 .save v(vdd) v(clk) v(xdut.done) v(xdut.sae) v(xdut.wl0) v(xdut.rwl) v(xdut.pre_b)
 
-* KLU and device bypass took a 10 ns piece of this deck from 42 s to 5 s; the time step
-* still refines every edge, and the figures moved by under 0.1 %.
+* KLU and device bypass cut the run time by eight; no edge time is measured here.
 .options klu bypass=1
 
 .control

@@ -51,9 +51,42 @@ deck, and a failed measure keeps its old value. The deck now takes its figures i
 Whole-macro run time
 --------------------
 
-The first macro run at tt (sparse solver, 20 ps maximum step) had not finished after 30 minutes
-of CPU. A 10 ns piece of the same deck took 42 s of analysis with the default solver, 17.6 s
-with KLU and 6.9 s with KLU and a 100 ps maximum step. Parsing took about 8 s in ngspice's
-hs compatibility mode, which signoff selects (the same deck took several minutes to parse
-without it). The macro deck now runs with KLU and a 100 ps maximum step; the time
-step control still refines every edge.
+The macro deck holds 3,696 MOS devices: 3,168 in the macro (sequencer 882, array 1,536, four
+col_slice4 640, replica 110) and the bench's input drivers and output flops. The first run at tt
+(sparse solver, 20 ps maximum step) had not finished after 30 minutes of CPU. A 10 ns piece of
+the same deck took 42 s of analysis with the default solver, 17.6 s with KLU, 6.9 s with KLU and
+a 100 ps maximum step, and 5.4 s with device bypass added. Parsing took about 8 s in ngspice's
+hs compatibility mode, which signoff selects.
+
+The 100 ps maximum step with the default truncation-error tolerance (trtol = 7) put every edge
+about 5 % late. On the first read of the pattern at tt the last Q settled at 1.044 ns against
+0.996 ns with a 20 ps maximum step, and the wordline rose at 0.383 ns against 0.356 ns. With
+trtol = 1 the 100 ps run gives 0.996 ns and 0.357 ns, at 1.55 times the CPU time of the loose
+setting and a seventh of the 20 ps run's. The deck runs with KLU, bypass, a 100 ps maximum step
+and trtol = 1. Bypass alone moved no figure by more than 0.02 %.
+
+Timed with one ``signoff sim`` each, one core a run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - Budget
+   * - tt
+     - 533 s
+     - 1,200 s
+   * - ss
+     - 530 s
+     - 1,200 s
+
+Near full-swing bitlines
+------------------------
+
+The split at SAE is 1.0 to 1.6 V over the corners, far above the 120 mV target. The bitcell
+reads with 80 to 250 uA, not the few tens of uA that the budget assumed, and the replica,
+detector and SAE driver take about 0.3 ns at tt, in which time the cell discharges most of a
+20 fF bitline. Sensing is never at risk, but the swing costs read energy and precharge time:
+at tt a read draws 6.0 pJ (limit 8 pJ) and at ff 7.8 pJ, of which about 0.9 pJ is the bitline
+recharge. Cutting the wordline earlier, or a weaker access device, is the knob for the corner
+work.

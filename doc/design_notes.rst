@@ -65,20 +65,25 @@ trtol = 1 the 100 ps run gives 0.996 ns and 0.357 ns, at 1.55 times the CPU time
 setting and a seventh of the 20 ps run's. The deck runs with KLU, bypass, a 100 ps maximum step
 and trtol = 1. Bypass alone moved no figure by more than 0.02 %.
 
-Timed with one ``signoff sim`` each, one core a run:
+Timed with one ``signoff sim`` each at the final settings, one core a run, from the run
+folder's first file to its raw file (the machine was otherwise lightly loaded):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - CPU time
+     - Run time
      - Budget
    * - tt
-     - 533 s
+     - 927 s
      - 1,200 s
    * - ss
-     - 530 s
+     - 904 s
      - 1,200 s
+
+Each whole-macro ngspice process holds about 2.7 GB. Five corners at once with three more runs
+beside them ran the machine out of memory, and the kernel killed the fs run. ``make signoff``
+now limits signoff's jobs to one per 3.5 GB of memory as well as one per core.
 
 Near full-swing bitlines
 ------------------------

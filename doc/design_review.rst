@@ -31,7 +31,7 @@ First review
      - high
      - Input latches transparent while CLK is low, predecode in the low phase, one gate from CLK
        to each wordline.
-     - ``macro`` bench, t_access_ns at every corner (ss run pending).
+     - ``macro`` bench, t_access_ns at every corner: 1.59 ns at ss, the worst.
    * - R3
      - The kit's sf and fs corners were read the wrong way round.
      - high
@@ -43,7 +43,7 @@ First review
      - medium
      - One ``macro`` deck prints all four figures, with saved nodes cut to those the post
        script reads.
-     - Run times in the design notes.
+     - Run times in the design notes: 927 s at tt and 904 s at ss on one core.
    * - R5
      - Replica cells had no defined state after power-up, so DONE could never rise.
      - high
@@ -60,7 +60,7 @@ First review
      - Unreset data latches left DW unknown after reset.
      - medium
      - Reset sets every sequencer output, DW included.
-     - Reset test of the sequencer (ctrl_sim, not built yet).
+     - Reset test of the sequencer (ctrl_sim, not built yet, listed as pending).
    * - R8
      - No bench ran back-to-back accesses, and restarting precharge on DONE raced SAE.
      - medium
@@ -70,7 +70,7 @@ First review
      - The model covered a quarter of the access path.
      - medium
      - Access time is t_clk_wl + t_wl_sae + t_sa + t_q in the model.
-     - model_agreement (model not built yet).
+     - model_agreement (model not built yet, listed as pending).
    * - R10
      - The latch's threshold mismatch is about three times what the offset budget assumed.
      - high
@@ -109,8 +109,8 @@ Second review
        data can reach the open cell.
      - high
      - The D latches open only after WEN has fallen (their enable is the inverse of CLK or WEN).
-     - ``macro`` bench writes; the routed timing check of DW against WL and WEN waits for the
-       sequencer's flow.
+     - ``macro`` bench writes at every corner. The routed timing check of DW against WL and
+       WEN belongs to the sequencer's flow, which is not built yet (listed as pending).
    * - S4
      - No run counts wrong reads at a reduced split, so a halved offset would pass unseen.
      - medium

@@ -31,15 +31,44 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 Figures are from the transistor-level schematic (estimated wire loads, junction areas on every
 device) in ngspice, through the project's sign-off tool `signoff`. No block is drawn yet, so no
-figure comes from an extracted layout, and no model figure exists yet.
+figure comes from an extracted layout, and the real-number model is not built yet.
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/sram16x16.toml` of the committed
+circuits, on the schematic. The worst corner is named.
+
+| figure | limit | result | worst corner | source |
+|---|---|---|---|---|
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.59 ns (tt 1.00 ns) | ss | schematic |
+| bitline split at SAE, least column | 90 mV or more | 1004 mV | fs | schematic |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.45 mV | ss | schematic |
+| read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
+| checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | schematic |
+| read energy per word | 8 pJ or less | 5.99 pJ | tt (only) | schematic |
+| model access time against transistors | 15 % or less | not built | | model |
+| first read after a VDD ramp with reset ends | yes | yes | tt | schematic |
+| write with CLK held high 10 us: SAE peak, Q held | own row | 0.7 mV, held | ff | schematic |
+| bitcell write, WL to flip | own row, 1 ns | 0.18 ns | fs, 85 C | schematic |
+
+The offset mean over all 160 amplifiers of the tt set is 0.14 mV, with sigma 6.99 mV, so at the
+limits of the specification (90 mV split, 12 mV sigma) a bit is 7.5 sigma from failing and at
+the measured figures far more (`make yield-check`). A hand estimate of the latch's
+input-referred noise, sqrt(kT/C) for its 25 fF nodes, is 0.4 mV. No `.noise` run has been made
+yet, and ngspice's devices are silent in transient, so no noise is in these figures. Rows still open are listed in `signoff/pending`.
 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
 writing each word's inverse straight after its read, then reads all words back in order. A word
 counts only if it reads right and Q holds through the write that follows. Inputs come through
 sky130_fd_sc_hd__buf_2 drivers with 100 ps edges, and each Q drives a sky130_fd_sc_hd__dfxtp_1
 D pin and 10 fF.
+
+![One read at tt](doc/img/read_tt.png)
+
+One read at tt (cycle 50 of the macro bench, word 1, from `signoff sim signoff/sram16x16.toml
+macro --corner tt`, schematic). PRE_B rises 0.25 ns after the CLK pin, the wordline at 0.36 ns,
+SAE at 0.64 ns with a least split of 1.41 V, and the last Q settles at 1.00 ns. DONE (0.57 ns)
+ends the wordline at 0.85 ns. SAE stays high until precharge returns after the falling edge, and
+falls at 5.74 ns. `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these times for
+any access of a run.
 
 ## Ports
 

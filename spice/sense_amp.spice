@@ -9,15 +9,16 @@ XPACCBL OUT SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XPACCBLB OUTB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * LATCH
-* each side is two nfet 2/0.25 in parallel (1 um2, and 4 um is not a characterised width) for
-* matching: nfet mismatch 23.4 mV at 1/0.15 against 4.9 mV at 2/0.5; L 0.5 at 2/0.5 resolved in
-* 1.2 ns at ss against the 0.5 ns budget, L 0.25 in 0.4 ns
+* each side is two nfet 2/0.25 in parallel (1 um2; 4 um is not a characterised width) for
+* matching: 6.75 mV sigma VT a device against 23.4 mV at 1/0.15 (mismatch table); L 0.5 at
+* 2/0.5 resolved in 1.2 ns at ss against the 0.5 ns budget, L 0.25 in 0.4 ns
 XNLATOUT0 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNLATOUT1 OUT OUTB TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNLATOUTB0 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNLATOUTB1 OUTB OUT TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pfet 2/0.25 (0.5 um2), it conducts only once the split has grown, so half the nfet area;
-* 1/0.25 left the winning output 0.12 ns slower to recover at ss
+* pfet 2/0.25 (0.5 um2, 8.1 mV sigma VT, mismatch table), half the nfet area because it
+* conducts only once the split has grown; 1/0.25 left the winning output 0.12 ns slower to
+* recover at ss
 XPLATOUT OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPLATOUTB OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -178,7 +178,10 @@ def command_summary(args):
 
 def command_yieldcheck(args):
     results = _run_dirs(args.dirs)
-    splits = {check_split(*read_table(Path(folder) / RAW_NAME)[1::-1]) for folder in args.dirs}
+    splits = set()
+    for folder in args.dirs:
+        phase, table_splits, _ = read_table(Path(folder) / RAW_NAME)
+        splits.add(check_split(table_splits, phase))
     if len(splits) != 1:
         raise OffsetError(f"the runs read at different fixed splits: {sorted(splits)} mV")
     split = splits.pop()

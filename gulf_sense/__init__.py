@@ -1,1 +1,0 @@
-"""Sizing tables, raw-file reading and figures for the sram16x16 macro."""

@@ -1,5 +1,3 @@
-"""Whole-macro bench: access pattern, stimulus and figures from the ngspice raw file."""
-
 import argparse
 import os
 import sys

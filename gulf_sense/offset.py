@@ -1,5 +1,3 @@
-"""Sense-amplifier offset, bit and word yield, and the reduced-split yield check."""
-
 import argparse
 import os
 import sys

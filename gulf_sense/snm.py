@@ -1,5 +1,3 @@
-"""Read static noise margin from the open-loop halves of a bitcell."""
-
 import os
 import sys
 from pathlib import Path

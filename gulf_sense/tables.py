@@ -1,5 +1,3 @@
-"""Sizing tables for nfet_01v8 and pfet_01v8 from ngspice sweeps at the kit's characterised bins."""
-
 import argparse
 import os
 import subprocess

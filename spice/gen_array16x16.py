@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Type out spice/array16x16.spice, the 16 x 16 bitcell array with its estimated wire loads."""
-
 from pathlib import Path
 
 ROWS = 16

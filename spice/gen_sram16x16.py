@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Types out spice/sram16x16.spice, the macro's top level."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Writes ngspice-style binary raw files for tests."""
-
 import numpy as np
 
 

@@ -136,6 +136,18 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
+def _clock(plot):
+    """Time, supply level and the rising CLK edges of a run."""
+    time = plot["time"]
+    vdd = float(np.median(plot["v(vdd)"]))
+    return time, vdd, crossings(time, plot["v(clk)"], vdd / 2, rising=True)
+
+
+def _least_split(plot, time, when):
+    return min(abs(value_at(time, plot[f"v(xdut.bl{bit})"], when)
+                   - value_at(time, plot[f"v(xdut.blb{bit})"], when)) for bit in range(BITS))
+
+
 def _word_at(time, q, when, vdd):
     """Q as an integer at one time, or None where a bit is between 20 % and 80 % of VDD."""
     word = 0
@@ -163,17 +175,12 @@ def _held(time, q, start, stop, word, vdd):
 def figures(plot, cycles=None):
     """words_ok, t_access_ns, split_mv and e_read_pj from one run of the macro bench."""
     cycles = pattern() if cycles is None else cycles
-    time = plot["time"]
-    vdd = float(np.median(plot["v(vdd)"]))
-    clock = plot["v(clk)"]
+    time, vdd, edges = _clock(plot)
     sae = plot["v(xdut.sae)"]
     q = [plot[f"v(q{bit})"] for bit in range(BITS)]
-    bitline = [plot[f"v(xdut.bl{bit})"] for bit in range(BITS)]
-    bitline_bar = [plot[f"v(xdut.blb{bit})"] for bit in range(BITS)]
     supply_current = plot["i(vdd)"]
 
     # idle cycle, the accesses, then at most one more idle edge before the run stops
-    edges = crossings(time, clock, vdd / 2, rising=True)
     if not len(cycles) + 1 <= len(edges) <= len(cycles) + 2:
         raise BenchError(f"{len(edges)} rising clock edges, expected {len(cycles) + 1} or one more")
     edges = edges[:len(cycles) + 1]
@@ -213,12 +220,7 @@ def figures(plot, cycles=None):
             access.append(latest)
 
         fired = sae_rises[(sae_rises > start) & (sae_rises < stop)]
-        if len(fired):
-            at = fired[0]
-            split = min(abs(value_at(time, bitline[bit], at) - value_at(time, bitline_bar[bit], at))
-                        for bit in range(BITS))
-        else:
-            split = 0.0
+        split = _least_split(plot, time, fired[0]) if len(fired) else 0.0
         splits.append(split)
 
         window = (time >= start) & (time <= stop)
@@ -238,9 +240,7 @@ def figures(plot, cycles=None):
 
 def events(plot, cycle):
     """Edge times (ns from the rising CLK edge) of one access, for the waveform review."""
-    time = plot["time"]
-    vdd = float(np.median(plot["v(vdd)"]))
-    edges = crossings(time, plot["v(clk)"], vdd / 2, rising=True)
+    time, vdd, edges = _clock(plot)
     start = edges[cycle]
     stop = start + PERIOD_NS * 1e-9
     operation, word, expected = pattern()[cycle - 1]
@@ -267,10 +267,7 @@ def events(plot, cycle):
     marks["last Q settles"] = max(settle) if settle else None
     fire = marks["SAE rises"]
     if fire is not None:
-        at = start + fire * 1e-9
-        marks["least split at SAE (mV)"] = 1e3 * min(
-            abs(value_at(time, plot[f"v(xdut.bl{bit})"], at) - value_at(time, plot[f"v(xdut.blb{bit})"], at))
-            for bit in range(BITS))
+        marks["least split at SAE (mV)"] = 1e3 * _least_split(plot, time, start + fire * 1e-9)
     return operation, word, marks
 
 
@@ -279,9 +276,7 @@ def plot_read(plot, cycle, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    time = plot["time"]
-    vdd = float(np.median(plot["v(vdd)"]))
-    edges = crossings(time, plot["v(clk)"], vdd / 2, rising=True)
+    time, _, edges = _clock(plot)
     start = edges[cycle]
     window = (time > start - 1e-9) & (time < start + 6e-9)
     x = (time[window] - start) * 1e9

@@ -80,6 +80,14 @@ def wrong_reads(splits, reads, phase):
     return int(np.sum(reads[check] != (splits[check] > 0)))
 
 
+def largest_offset(offsets):
+    """The offset of largest magnitude among the slices, with its sign."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.size == 0:
+        raise OffsetError("no offsets")
+    return float(offsets[np.argmax(np.abs(offsets))])
+
+
 def run_figures(path):
     phase, splits, reads = read_table(path)
     offsets = [slice_offset(splits[:, s], reads[:, s], phase, s) for s in range(SLICES)]
@@ -157,6 +165,7 @@ def command_post(args):
     print(f"offset_mv = {offsets[0]:.4f}")
     for s in range(1, SLICES):
         print(f"offset{s}_mv = {offsets[s]:.4f}")
+    print(f"offset_abs_max_mv = {abs(largest_offset(offsets)):.4f}")
     print(f"wrong_reads = {wrong}")
 
 

@@ -30,10 +30,19 @@ XNFOOT TAIL SAE VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.
 * OUTPUT SENSING INVERTERS
 * skewed to a low trip point, so the common-mode dip of both outputs at SAE does not set and
 * reset at once; equal on both sides to keep the latch load balanced
-XPSENOUT OUT_LOW OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSENOUT OUT_LOW OUT SENSE_SUPPLY VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSENOUT OUT_LOW OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPSENOUTB OUTB_LOW OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPSENOUTB OUTB_LOW OUTB SENSE_SUPPLY VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNSENOUTB OUTB_LOW OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* SENSING SUPPLY SWITCH
+* In a write the access device leaves OUT or OUTB near 0.8 V, where a sensing inverter would
+* conduct for the whole write. The shared header opens only while SAE is high. With SAE low the
+* sensing outputs can only be held low, which is their idle state, so nothing races at SAE's rise.
+XPSAEB SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNSAEB SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* twice a sensing pfet, so the header costs the rising sensing output little
+XPSENHEAD SENSE_SUPPLY SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SET AND RESET GATES
 * NAND2 with SAE: a write leaves OUT or OUTB near 0.5 V while SAE is low, and the gate keeps it

@@ -77,8 +77,23 @@ def test_post_finds_each_slice_offset(tmp_path, capsys):
     assert float(printed["offset1_mv"]) == pytest.approx(-11.9, abs=0.07)
     assert float(printed["offset2_mv"]) == pytest.approx(0.2, abs=0.07)
     assert float(printed["offset3_mv"]) == pytest.approx(30.05, abs=0.07)
+    assert float(printed["offset_abs_max_mv"]) == pytest.approx(30.05, abs=0.07)
     # slice 3 sits beyond +15 mV, so it reads 0 at the +15 mV check
     assert printed["wrong_reads"] == "1"
+
+
+@pytest.mark.parametrize("offsets, expected", [
+    ([1.0, -9.0, 4.0, 8.5], -9.0),
+    ([-8.5, 4.0, -1.0, 9.0], 9.0),
+    ([0.5, 0.25, -0.75, 0.0], -0.75),
+])
+def test_largest_offset_keeps_sign_in_any_order(offsets, expected):
+    assert offset.largest_offset(offsets) == expected
+
+
+def test_largest_offset_of_nothing_fails():
+    with pytest.raises(offset.OffsetError):
+        offset.largest_offset([])
 
 
 def test_post_reads_signoff_dir(tmp_path, monkeypatch, capsys):

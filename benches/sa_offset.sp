@@ -69,12 +69,12 @@ op
 let supply = v(vdd)
 
 * SEARCH TABLE
-* steps 0 and 1 check both ends of the range, steps 2 to 12 bisect each slice, and steps 13 and
-* 14 read every slice once at +10 mV and once at -10 mV, about 1.5 sigma
+* steps 0 and 1 check both ends of the range, steps 2 to 9 bisect each slice to 0.5 mV, and
+* steps 10 and 11 read every slice once at +10 mV and once at -10 mV, about 1.5 sigma
 setplot new
 set searchplot = $curplot
 let supply = op1.supply
-let steps = 15
+let steps = 12
 let phase = vector(steps)
 let split0 = vector(steps)
 let split1 = vector(steps)
@@ -102,11 +102,11 @@ while step < steps
     let split = (low + high) / 2
     let phase[step] = 1
   end
-  if step = 13
+  if step = 10
     let split = vector(4) * 0 + 10
     let phase[step] = 2
   end
-  if step = 14
+  if step = 11
     let split = vector(4) * 0 - 10
     let phase[step] = 2
   end
@@ -152,7 +152,7 @@ while step < steps
 
 * a read of 1 means the split was above the offset
   if step > 1
-    if step < 13
+    if step < 10
       let slice = 0
       while slice < 4
         if decision[slice] > 0.5

@@ -1,46 +1,105 @@
-Bitcell write through an NMOS write driver, bitline loaded with 20 fF
+Bitcell write through the column's write driver, WEN and the wordline from the sequencer's gates
 
-* SUPPLY
-VDD vdd 0 {vdd}
-VSS vss 0 0
+* SUPPLIES
+VDD VDD 0 {vdd}
+VSS VSS 0 0
 
-* STIMULUS
-* Precharge off at 1 ns, then WEN and the word line input rise together at 1.5 ns.
-VPRE pre_b 0 PWL(0 0 1n 0 1.1n {vdd})
-VWEN wen_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 4.5n {vdd} 4.6n 0)
-VWL wl_in 0 PWL(0 0 1.5n 0 1.6n {vdd} 4.5n {vdd} 4.6n 0)
+* INPUTS
+* One write of 0 into a cell holding 1, with CLK high from 1 ns to 4.5 ns. Enable, write and
+* data are set up before the edge, as the input latches hold them.
+VCLK CLK_S 0 PWL(0 0 1n 0 1.1n {vdd} 4.5n {vdd} 4.6n 0)
+VEN EN_S 0 {vdd}
+VDATA DATA_S 0 0
+XDRIVE_CLK CLK_S VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_2
+XDRIVE_EN EN_S VSS VSS VDD VDD ENABLE sky130_fd_sc_hd__buf_2
+XDRIVE_WRITE EN_S VSS VSS VDD VDD WRITE_ENABLE sky130_fd_sc_hd__buf_2
+XDRIVE_SEL EN_S VSS VSS VDD VDD SELECT0 sky130_fd_sc_hd__buf_2
+* the data latches' outputs, held through the write
+XDRIVE_DW0 DATA_S VSS VSS VDD VDD DW0 sky130_fd_sc_hd__buf_2
+XDRIVE_DW1 DATA_S VSS VSS VDD VDD DW1 sky130_fd_sc_hd__buf_2
+XDRIVE_DW2 DATA_S VSS VSS VDD VDD DW2 sky130_fd_sc_hd__buf_2
+XDRIVE_DW3 DATA_S VSS VSS VDD VDD DW3 sky130_fd_sc_hd__buf_2
 
-* PRECHARGE
-XPRE_BL bl pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPRE_BLB blb pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SEQUENCER GATES
+* DONE stays low in a write, since the replica precharge holds RBL high.
+XCLOCK CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
+XDONE_INV VSS VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_2
+XWL0 SELECT0 CLOCK DONE_N VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
+XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__o21a_4
+XWRITE WRITE_ENABLE CLOCK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and2_4
+* the rest of the sequencer's clock fan-out: 16 wordline gates, the replica and data gates and
+* six input latches (about 54 fF of pins)
+CCLOCK CLOCK VSS 54f
 
-* WRITE DRIVER (DW = 0, so BL is pulled low)
-XWEN_BUF wen_in vss vss vdd vdd wen sky130_fd_sc_hd__buf_2
-XDRIVER bl wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* WORDLINE
+* The macro's 2 fF from the sequencer to the array, then the row line (4 fF, 36 ohm, 4 fF) and
+* the other 15 cells of the row, about 1.6 fF a cell
+CWL0 WL0 VSS 17.2f
+RWL0 WL0 WL0_FAR 36
+CWL0_FAR WL0_FAR VSS 16.8f
 
-* WORD LINE
-XWL_BUF wl_in vss vss vdd vdd wl sky130_fd_sc_hd__buf_4
-CWL wl vss 10f
-
-* BITLINE LOADS
-CBL bl vss 20f
-CBLB blb vss 20f
-
-* CELL, STARTING AT 1
-XCELL bl blb wl vdd vss bitcell
+* COLUMN 0
+* The written cell is at the far end of the bitline (row 0). The other 15 cells are their
+* access-device junctions, about 0.3 fF each, on the row line of 4 fF, 36 ohm, 4 fF.
+CBL0 BL0 VSS 6.4f
+RBL0 BL0 BL0_FAR 36
+CBL0_FAR BL0_FAR VSS 6.1f
+CBLB0 BLB0 VSS 6.4f
+RBLB0 BLB0 BLB0_FAR 36
+CBLB0_FAR BLB0_FAR VSS 6.1f
+XCELL BL0_FAR BLB0_FAR WL0_FAR VDD VSS bitcell
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
-.tran 5p 6n
-.save v(vdd) v(wl) v(bl) v(blb) v(xcell.q) v(xcell.qb)
+* COLUMNS 1 TO 3
+CBL1 BL1 VSS 6.4f
+RBL1 BL1 BL1_FAR 36
+CBL1_FAR BL1_FAR VSS 6.4f
+CBLB1 BLB1 VSS 6.4f
+RBLB1 BLB1 BLB1_FAR 36
+CBLB1_FAR BLB1_FAR VSS 6.4f
+CBL2 BL2 VSS 6.4f
+RBL2 BL2 BL2_FAR 36
+CBL2_FAR BL2_FAR VSS 6.4f
+CBLB2 BLB2 VSS 6.4f
+RBLB2 BLB2 BLB2_FAR 36
+CBLB2_FAR BLB2_FAR VSS 6.4f
+CBL3 BL3 VSS 6.4f
+RBL3 BL3 BL3_FAR 36
+CBL3_FAR BL3_FAR VSS 6.4f
+CBLB3 BLB3 VSS 6.4f
+RBLB3 BLB3 BLB3_FAR 36
+CBLB3_FAR BLB3_FAR VSS 6.4f
+
+* COLUMN PERIPHERY
+* SAE stays low in a write.
+XSLICE BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_B WEN DW0 DW1 DW2 DW3 VSS Q0 Q1 Q2 Q3 VDD VSS col_slice4
+* the other twelve slices load WEN and PRE_B; their bitlines are left bare
+XLOAD1 LBL4 LBL5 LBL6 LBL7 LBLB4 LBLB5 LBLB6 LBLB7 PRE_B WEN VSS VSS VSS VSS VSS LQ4 LQ5 LQ6 LQ7 VDD VSS col_slice4
+XLOAD2 LBL8 LBL9 LBL10 LBL11 LBLB8 LBLB9 LBLB10 LBLB11 PRE_B WEN VSS VSS VSS VSS VSS LQ8 LQ9 LQ10 LQ11 VDD VSS col_slice4
+XLOAD3 LBL12 LBL13 LBL14 LBL15 LBLB12 LBLB13 LBLB14 LBLB15 PRE_B WEN VSS VSS VSS VSS VSS LQ12 LQ13 LQ14 LQ15 VDD VSS col_slice4
+
+* WIRE LOADS
+* PRE_B and WEN across the slices, 50 um at 0.2 fF/um; DW0 to DW3, 20 to 27.5 um
+CPRE_B PRE_B VSS 10f
+CWEN WEN VSS 10f
+CDW0 DW0 VSS 4f
+CDW1 DW1 VSS 4.5f
+CDW2 DW2 VSS 5f
+CDW3 DW3 VSS 5.5f
+
+.tran 5p 5n
+.save v(vdd) v(wl0) v(wen) v(bl0) v(blb0) v(xcell.q) v(xcell.qb)
 
 .control
 set num_threads=1
 run
 let half = v(vdd)[0] / 2
-meas tran wl_half when v(wl)=$&half rise=1
-meas tran crossing when v(xcell.q)=v(xcell.qb) cross=1
-meas tran q_end_v find v(xcell.q) at=6n
-let flip_ns = (crossing - wl_half) * 1e9
+meas tran wl_half when v(wl0)=$&half rise=1
+* Time from WL at 50 % until the storage nodes cross, taken as the time the cell still holds 1,
+* so a cell that never flips gives the rest of the run instead of a failed measure.
+let holding = v(xcell.q) gt v(xcell.qb)
+meas tran held integ holding from=$&wl_half to=5n
+let flip_ns = held * 1e9
 print flip_ns
 .endc
 

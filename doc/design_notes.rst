@@ -95,3 +95,23 @@ detector and SAE driver take about 0.3 ns at tt, in which time the cell discharg
 at tt a read draws 6.0 pJ (limit 8 pJ) and at ff 7.8 pJ, of which about 0.9 pJ is the bitline
 recharge. Cutting the wordline earlier, or a weaker access device, is the knob for the corner
 work.
+
+Sensing inverters conducting in writes
+--------------------------------------
+
+In a write SAE is low, so the PMOS access device passes the low bitline onto OUT or OUTB. A PMOS
+cannot pull below about its threshold, and OUT stopped at 0.78 V (one sense_amp at tt, BL driven
+to 0 V through 1 kohm, SAE low). The skewed sensing inverter on that output then sat in its
+transition region and drew 8.6 uA for as long as the write lasted (2.9 uA at ff, 85 C). Sixteen
+columns took about 1.2 pJ of a write, and a clock held high kept the current flowing.
+
+The two sensing inverters now take their supply through one PMOS header (0.84/0.15) whose gate
+is SAE inverted by a minimum inverter in each sense amplifier. With SAE low a sensing output
+can only be held low, which is its idle value, so nothing races the SR latch when SAE rises.
+The same scratch bench gives 0.074 uA at tt, 0.17 uA at ff and 0.19 uA at fs, 85 C, which is
+leakage. The remaining path runs from VDD through the latch PMOS, the floating tail and the
+access device into the driven bitline, all in subthreshold. SAE to Q with a 100 mV split rose
+from 280 to 302 ps at tt and from 580 to 640 ps at ss (20 fF bitlines, scratch bench), because
+the header delays the rising sensing output. The gate load on OUT and OUTB is unchanged, and
+the offset sigma at tt over the 40-sample set went from 6.27 to 6.24 mV
+(``signoff sim signoff/sram16x16.toml sa_offset --corner tt``, schematic).

@@ -2,8 +2,9 @@
 import sys
 from pathlib import Path
 
+from gen_array16x16 import BIT_LINE_UM, COLUMN_PITCH_UM, METAL_FF_PER_UM, WORD_LINE_UM
+
 BITS = range(16)
-METAL_FF_PER_UM = 0.2
 
 
 def names(prefix, indices=BITS):
@@ -39,22 +40,25 @@ def netlist():
     lines += [
         "",
         "* WIRE LOADS",
-        "* Sequencer left of the 40 x 40 um array, replica column on its right edge, the four",
-        "* col_slice4 below the array, pins on the bottom edge. Metal between neighbours 0.2 fF/um.",
+        f"* Sequencer left of the {WORD_LINE_UM:g} x {BIT_LINE_UM:g} um array, replica column on its right edge,",
+        "* the four col_slice4 below the array, pins on the bottom edge. Metal between neighbours",
+        f"* {METAL_FF_PER_UM:g} fF/um.",
         "* Pins to the sequencer inputs, 20 um: 4 fF",
     ]
     for net in ["CLK", "RST_N", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{j}" for j in BITS]:
         lines.append(f"Cpin_{net} {net} VSS {20 * METAL_FF_PER_UM:g}f")
     lines.append("* Sequencer to the array's left edge, 10 um: 2 fF (the row line is in array16x16)")
     lines += [f"Cwl{i} WL{i} VSS {10 * METAL_FF_PER_UM:g}f" for i in BITS]
-    lines.append("* Over the array to the replica column, 10 + 40 um: 10 fF")
-    lines += [f"C{net.lower()} {net} VSS {50 * METAL_FF_PER_UM:g}f" for net in ("RWL", "RPRE_B", "DONE")]
-    lines.append("* Down to the slices and across 16 columns, 10 + 40 um: 10 fF")
-    lines += [f"C{net.lower()} {net} VSS {50 * METAL_FF_PER_UM:g}f" for net in ("PRE_B", "WEN")]
-    lines.append("* Replica to the far column, 10 + 40 um: 10 fF")
-    lines.append(f"Csae SAE VSS {50 * METAL_FF_PER_UM:g}f")
-    lines.append("* Write data, 20 um down plus 2.5 um a column across: (20 + 2.5 j) um")
-    lines += [f"Cdw{j} DW{j} VSS {(20 + 2.5 * j) * METAL_FF_PER_UM:g}f" for j in BITS]
+    across_array = 10 + WORD_LINE_UM
+    load = f"{across_array * METAL_FF_PER_UM:.4g}f"
+    lines.append(f"* Over the array to the replica column, 10 + {WORD_LINE_UM:g} um: {load}")
+    lines += [f"C{net.lower()} {net} VSS {load}" for net in ("RWL", "RPRE_B", "DONE")]
+    lines.append(f"* Down to the slices and across 16 columns, 10 + {WORD_LINE_UM:g} um: {load}")
+    lines += [f"C{net.lower()} {net} VSS {load}" for net in ("PRE_B", "WEN")]
+    lines.append(f"* Replica to the far column, 10 + {WORD_LINE_UM:g} um: {load}")
+    lines.append(f"Csae SAE VSS {load}")
+    lines.append(f"* Write data, 20 um down plus {COLUMN_PITCH_UM:g} um a column across")
+    lines += [f"Cdw{j} DW{j} VSS {(20 + COLUMN_PITCH_UM * j) * METAL_FF_PER_UM:.4g}f" for j in BITS]
     lines.append("* Slice output to its pin, 10 um: 2 fF")
     lines += [f"Cq{j} Q{j} VSS {10 * METAL_FF_PER_UM:g}f" for j in BITS]
     lines.append(".ends sram16x16")

@@ -4,7 +4,8 @@ from scipy import stats
 
 from gulf_sense import offset
 
-STEPS_BISECT = 11
+STEPS_BISECT = 8
+RESOLUTION_MV = 0.25  # half the last bracket, 128 mV / 2**8 / 2
 
 
 def search_table(true_offsets, swapped=False, wrong_at_check=()):
@@ -73,11 +74,11 @@ def test_post_finds_each_slice_offset(tmp_path, capsys):
     write_run(tmp_path, true_offsets)
     assert offset.main(["post", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["offset_mv"]) == pytest.approx(7.3, abs=0.07)
-    assert float(printed["offset1_mv"]) == pytest.approx(-11.9, abs=0.07)
-    assert float(printed["offset2_mv"]) == pytest.approx(0.2, abs=0.07)
-    assert float(printed["offset3_mv"]) == pytest.approx(30.05, abs=0.07)
-    assert float(printed["offset_abs_max_mv"]) == pytest.approx(30.05, abs=0.07)
+    assert float(printed["offset_mv"]) == pytest.approx(7.3, abs=RESOLUTION_MV)
+    assert float(printed["offset1_mv"]) == pytest.approx(-11.9, abs=RESOLUTION_MV)
+    assert float(printed["offset2_mv"]) == pytest.approx(0.2, abs=RESOLUTION_MV)
+    assert float(printed["offset3_mv"]) == pytest.approx(30.05, abs=RESOLUTION_MV)
+    assert float(printed["offset_abs_max_mv"]) == pytest.approx(30.05, abs=RESOLUTION_MV)
     # slice 3 sits beyond +15 mV, so it reads 0 at the +15 mV check
     assert printed["wrong_reads"] == "1"
 
@@ -102,7 +103,7 @@ def test_post_reads_signoff_dir(tmp_path, monkeypatch, capsys):
     assert offset.main(["post"]) == 0
     first = capsys.readouterr().out.splitlines()[0]
     assert first.startswith("offset_mv = ")
-    assert float(first.split(" = ")[1]) == pytest.approx(-3.0, abs=0.07)
+    assert float(first.split(" = ")[1]) == pytest.approx(-3.0, abs=RESOLUTION_MV)
 
 
 def test_known_gaussian_set(tmp_path):
@@ -110,10 +111,10 @@ def test_known_gaussian_set(tmp_path):
     true_offsets = rng.normal(2.0, 9.0, size=(10, 4))
     folders = [write_run(tmp_path / f"sample{k}", row) for k, row in enumerate(true_offsets)]
     measured = np.array([offset.run_figures(f / offset.RAW_NAME)[0] for f in folders])
-    assert np.max(np.abs(measured - true_offsets)) < 0.07
+    assert np.max(np.abs(measured - true_offsets)) <= RESOLUTION_MV
     figures = offset.summary(measured.ravel(), 90.0)
-    assert figures["sigma_mv"] == pytest.approx(np.std(true_offsets, ddof=1), abs=0.05)
-    assert figures["mean_mv"] == pytest.approx(np.mean(true_offsets), abs=0.05)
+    assert figures["sigma_mv"] == pytest.approx(np.std(true_offsets, ddof=1), abs=0.1)
+    assert figures["mean_mv"] == pytest.approx(np.mean(true_offsets), abs=0.1)
 
 
 # BROKEN RUNS

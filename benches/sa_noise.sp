@@ -53,18 +53,58 @@ CQ3 Q3 VSS 10f
 
 .control
 set num_threads=1
+
+* METHOD
+* ngspice devices are silent in transient and it has no periodic noise analysis, so the noise
+* of one read is estimated from two small-signal noise analyses of slice 0, both taken on the
+* differential OUT - OUTB and integrated from 1 MHz to 1 THz.
+* 1. Sampling: with SAE low the access devices join OUT and OUTB to the bitlines. The variance
+*    held on OUT - OUTB when they turn off is the variance of that state (kT/C of the latch
+*    nodes, about 2kT/C differential).
+* 2. Regeneration: with SAE high and the latch at its metastable point (OUT = OUTB), the
+*    differential mode has one right-half-plane pole, gm_eff / 2 pi C. A noise current arriving
+*    t after SAE is amplified by exp(-t / tau) less than the initial split, so the split that is
+*    equivalent to it has the variance S_i tau / 4 C^2 = S_i / (4 gm_eff C). That equals the
+*    output noise integrated over the same pole placed in the left half plane, which is what
+*    the noise analysis integrates, because the magnitude of a pole's response ignores its side.
+* The two are independent and add as variances. Both are referred to the bitline split by the
+* gain from a split on BL0 to OUT - OUTB with SAE low (1 at DC, since the access devices settle).
+* Above about 30 GHz, past every pole of the latch, the spectra keep a flat tail that holds an
+* eighth to a fifth of the power at tt. It is kept, so the figure errs high.
 op
 let supply = v(vdd)
-print v(xdut.xs0.xsa.out) v(xdut.xs0.xsa.outb) v(xdut.xs0.xsa.tail)
+set supply_level = $&supply
+
+* SAMPLING, SAE LOW
 noise v(xdut.xs0.xsa.out, xdut.xs0.xsa.outb) vsplitbl0 dec 20 1e6 1e12
-print noise2.onoise_total
-let gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
-print gain
-alter vsae dc = 1.8
+alter vsae dc = $supply_level
+
+* REGENERATION, SAE HIGH
 op
-print v(xdut.xs0.xsa.out) v(xdut.xs0.xsa.outb) v(xdut.xs0.xsa.tail)
 noise v(xdut.xs0.xsa.out, xdut.xs0.xsa.outb) vsplitbl0 dec 20 1e6 1e12
-print noise4.onoise_total
+
+* FIGURES
+* The operating point must be the metastable one, because a latch that has already resolved
+* sits in a stable state with almost no differential gain, and its noise would read low. If it
+* is not, no noise figure is printed and the row fails.
+setplot new
+let gain = noise1.onoise_spectrum[0] / noise1.inoise_spectrum[0]
+let sampled = noise2.onoise_total
+let regenerated = noise4.onoise_total
+let out_level = op2.v(xdut.xs0.xsa.out)
+let imbalance = abs(op2.v(xdut.xs0.xsa.out) - op2.v(xdut.xs0.xsa.outb))
+let sampled_mv = 1000 * sampled / gain
+let regenerated_mv = 1000 * regenerated / gain
+let noise_mv = 1000 * sqrt(sampled^2 + regenerated^2) / gain
+let metastable_mv = 1000 * imbalance
+echo "split_gain = $&gain"
+echo "latch_level_v = $&out_level"
+echo "metastable_mv = $&metastable_mv"
+echo "sampled_noise_mv = $&sampled_mv"
+echo "regeneration_noise_mv = $&regenerated_mv"
+if imbalance < 1e-3
+  echo "noise_mv = $&noise_mv"
+end
 .endc
 
 .end

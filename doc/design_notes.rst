@@ -115,3 +115,43 @@ from 280 to 302 ps at tt and from 580 to 640 ps at ss (20 fF bitlines, scratch b
 the header delays the rising sensing output. The gate load on OUT and OUTB is unchanged, and
 the offset sigma at tt over the 40-sample set went from 6.27 to 6.24 mV
 (``signoff sim signoff/sram16x16.toml sa_offset --corner tt``, schematic).
+
+The write current of the old sensing stage is a transient, not a steady current. In a scratch copy
+of the ``write_current`` bench with the previous sense amplifier (tt, schematic), the slice drew
+about 33 uA 8 ns after WEN with OUT at 0.80 V, then 7.3 uA at 98 ns and 0.03 uA at 1 us, because
+the access device's subthreshold current keeps pulling OUT lower (0.64 V at 97 ns, 0.39 V at
+10 us). An ordinary write of a few nanoseconds paid the full 8 uA a column. The row
+write_current reads the slice from 58 to 98 ns after WEN and bounds it at 1.5 uA. The present
+slice draws 0.54 uA at ff, its worst corner, all off-state leakage, while the previous sense
+amplifier gives 7.35 uA at tt and 1.83 uA at ff there
+(``signoff sim signoff/sram16x16.toml write_current``, schematic, and the same command in a
+copy of the tree with the previous sense amplifier).
+
+Latch noise above the hand estimate
+-----------------------------------
+
+The first cut quoted sqrt(kT/C) for 25 fF nodes, 0.4 mV, as the latch's input-referred noise.
+The ``sa_noise`` bench estimates it from two ``.noise`` analyses of slice 0 (without KLU, which
+breaks ``.noise``). The first takes the noise held on OUT minus OUTB when the access devices
+turn off, with SAE low. The second holds the latch at its metastable point with SAE high and
+integrates the output noise across the latch's pole, which gives the equivalent input variance
+of the noise that arrives during regeneration. The two add, and the sum is referred to the
+bitlines through the gain from a BL0 split to OUT minus OUTB with SAE low (1.000 at tt). The
+figure is 1.19 mV at tt and 1.33 mV at ff, the worst corner (``signoff sim
+signoff/sram16x16.toml sa_noise``, schematic). It is three times the hand figure, because the
+noise is differential, each latch node holds about 12 fF rather than 25 fF, and regeneration
+adds as much as sampling. The flat tail of the spectra above 30 GHz is kept, so the figure is
+pessimistic. The row sa_noise bounds it at 2 mV, which raises a 12 mV offset sigma by 1.4 % in
+quadrature. ngspice has no periodic noise analysis, so this stays an estimate.
+
+Shorter offset search
+---------------------
+
+The offset bisection takes 8 steps over +/-64 mV (0.5 mV resolution against a 12 mV limit),
+then the reads at +10 and -10 mV. One run without mismatch at tt took 13.9 s against 18 s with
+11 steps (``signoff sim signoff/sram16x16.toml sa_offset --corner tt --samples 0 -j 1``, two
+runs each), and the 40-sample set at tt took 447 CPU seconds. The offset without mismatch now
+reads -0.25 mV, half the final bracket, against -0.03 mV before. Over the tt set the sigma
+row gives 6.25 mV and the mean row -0.31 mV. Over all 160 amplifiers the mean is -0.52 mV and
+sigma 6.77 mV, and the reduced-split check counts 22 wrong reads against 22.5 predicted
+(bounds 10 to 37, ``python3 -m gulf_sense.offset yieldcheck``).

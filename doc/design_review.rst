@@ -127,3 +127,57 @@ Second review
        read.
      - ``long_write`` bench at ff, 85 C with CLK high for 10 us: SAE peaks at 0.7 mV and Q
        holds (rows long_write_sae and long_write_q).
+
+Third review
+------------
+
+The third review read the updated plan and the first cut's netlists, benches and RTL. It ran
+``sa_offset`` without mismatch on a modified schematic, OpenSTA on the synthesised sequencer at
+ss_n40C_1v60 with a 5 % derate, an Icarus reset check, and an energy split of the first cut by
+block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - A latch quad drawn as one A B B A diffusion gives OUT both end drains, about 1 fF more
+       than OUTB, and a systematic offset of 15 to 18 mV that the sigma row cannot see.
+     - high
+     - The quad must be drawn in two rows with TAIL in the middle of each, with the outputs
+       routed as mirror images. The macro configuration bounds the mean offset of the 40-sample set.
+     - Row offset_mean (schematic, -0.31 mV at tt). The slice's own row on the largest
+       systematic offset of the drawn quad is open, because the layout is not clean yet.
+   * - R12
+     - The 1.3 ns setup fails at ss, and no timing check covers the wordline, RWL and replica
+       precharge gates.
+     - high
+     - Gating checks on every clock gate in the SDC, and a setup time that the sequencer meets
+       at ss, shown by a transistor bench.
+     - Open: the sequencer's flow and its setup bench are not built yet.
+   * - R13
+     - CI grows to about 41 minutes with every planned part.
+     - medium
+     - The offset bisection takes 8 steps (0.5 mV resolution), and the circuit faults aim at
+       short benches.
+     - One offset run at tt took 13.9 s against 18 s before (``signoff sim`` without
+       mismatch). CI time is recorded in the design notes.
+   * - R14
+     - With SAE low in a write, OUT or OUTB sits near 0.8 V and the skewed sensing inverter
+       conducts, about 8 uA a column at tt.
+     - medium
+     - The sensing inverters take their supply through a PMOS header that opens only while SAE
+       is high.
+     - ``write_current`` bench, row write_current (1.5 uA at most for a slice, every corner),
+       with row write_current_held showing that the write took place.
+   * - R15
+     - The data latches follow D in the low phase of every cycle that is not a write, which
+       costs about 0.5 pJ in reads.
+     - low
+     - Open the data latches only for a write.
+     - Open: belongs to the sequencer work, not done yet.

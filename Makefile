@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE')
 
 all: build macro-tt
 
-build: ctrl generated
+build: ctrl generated build/gds/col_slice4.gds
 
 # SEQUENCER
 ctrl: $(CTRL)/sram_ctrl.spice
@@ -26,6 +26,10 @@ generated:
 	$(PYTHON) spice/gen_array16x16.py
 	$(PYTHON) spice/gen_sram16x16.py
 	$(PYTHON) -m gulf_sense.macro stimulus > benches/macro_io.sp
+
+# LAYOUT
+build/gds/col_slice4.gds: layout/col_slice4.py
+	$(PYTHON) layout/col_slice4.py $@
 
 # SIZING TABLES
 tables:

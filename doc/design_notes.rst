@@ -155,3 +155,134 @@ reads -0.25 mV, half the final bracket, against -0.03 mV before. Over the tt set
 row gives 6.25 mV and the mean row -0.31 mV. Over all 160 amplifiers the mean is -0.52 mV and
 sigma 6.77 mV, and the reduced-split check counts 22 wrong reads against 22.5 predicted
 (bounds 10 to 37, ``python3 -m gulf_sense.offset yieldcheck``).
+
+Column bench
+------------
+
+The ``column`` bench reads one column of 16 cells through col_slice4 and replica_sae, driven by
+the sequencer's own kit gates (and3_4 for WL and RWL, clkbuf_8, o21a_4 for PRE_B, and2_2 for
+RPRE_B), with three more col_slice4 loading SAE and PRE_B as the other slices do. It reads row 0
+(holding 0), row 1 (holding 1) and row 0 again, because the output latch starts halfway between
+states and only the later reads are sure to move Q. The read current comes from a separate cell
+with WL and both bitlines at VDD. About 25 s a corner
+(``signoff sim signoff/sram16x16.toml column --corner tt,ss,ff,sf,fs``, schematic, with the
+slice's wiring estimate of the committed col_slice4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split at SAE (mV)
+     - WL to SAE (ns)
+     - Read current (uA)
+   * - tt
+     - 1305
+     - 0.265
+     - 144
+   * - ss
+     - 1157
+     - 0.382
+     - 97
+   * - ff
+     - 1457
+     - 0.211
+     - 201
+   * - sf
+     - 1432
+     - 0.315
+     - 149
+   * - fs
+     - 947
+     - 0.329
+     - 84
+
+The write-margin bench now writes through the real driver. WEN comes from the sequencer's
+and2_4 write gate, WL from and3_4 and DW through the driver's own inverter in col_slice4, and
+the cell sits at the far end of the bitline. The flip takes 0.18 to 0.38 ns, worst at ss,
+-40 C.
+
+Circuit faults
+--------------
+
+Each fault was checked in a copy of the tree with the patch applied, against the clean tree at
+the same corners (schematic, ``signoff sim``).
+
+- ``bitcell_ratio_swapped`` swaps the pull-down and access widths, so the cell ratio falls from
+  2 to 0.5. The read SNM falls to 62 mV at ff, 85 C, and 93 to 104 mV at ff and sf, against
+  311 to 432 mV for the clean cell, so row read_snm catches it. It moves the model's inputs only
+  a little: the split at SAE by -7 % (ss) to -13 % (fs), the read current by -0.5 to -3.5 %.
+- ``write_stack_minimum`` draws the write driver's stacks at 0.42 um instead of 2 um. The cell
+  never flips at fs and at ss, 85 C, and row write_flip catches it.
+- Tying every replica gate to RWL was tried first. WL to SAE falls by 0.03 to 0.07 ns, but the
+  split stays at 747 mV or more at fs, so no row that the latch's need for split justifies
+  can catch it, and it is not used. An access device at L = 0.3 um (read current -20 %) and one
+  at 0.84 um (+65 %) were also too mild for any row.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings, outside CI, without mismatch
+(``signoff sim signoff/sram16x16.toml snm write_margin sa_offset column powerup long_write
+--corner C --at vdd=V --at temp=T --samples 0``), and the macro bench at ff 1.62 V 85 C and fs
+1.62 V -40 C (``signoff sim signoff/sram16x16.toml macro --corner C --at vdd=V --at temp=T``).
+All figures are from the schematic with the sense amplifier of this revision. No block stopped
+working and no row was missed. The design has no kit resistor or capacitor and every wire load
+is a fixed capacitor, so the res and cap settings of a crossing change nothing here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Read SNM (mV)
+     - Flip (ns)
+     - Offset (mV)
+     - Column split (mV), WL to SAE (ns), read current (uA)
+     - Long write SAE peak (mV)
+     - Macro words, access (ns), split (mV), energy (pJ)
+   * - ff 1.62 V 85 C
+     - 349
+     - 0.283
+     - 0.25
+     - 1165, 0.264, 132
+     - 0.25
+     - 32, 1.048, 1299, 5.08
+   * - ff 1.62 V -40 C
+     - 378
+     - 0.299
+     - 0.25
+     - 1336, 0.260, 159
+     - 0.006
+     - not run
+   * - fs 1.62 V -40 C
+     - 449
+     - 0.316
+     - 0.25
+     - 1109, 0.324, 101
+     - 0.020
+     - 32, 1.278, 1206, 4.94
+   * - sf 1.62 V 85 C
+     - 311
+     - 0.307
+     - 0.25
+     - 1314, 0.308, 124
+     - 0.036
+     - not run
+   * - ss 1.98 V 85 C
+     - 451
+     - 0.250
+     - -0.25
+     - 1245, 0.283, 128
+     - 0.32
+     - not run
+   * - tt 1.62 V -40 C
+     - 401
+     - 0.341
+     - -0.25
+     - 1270, 0.313, 125
+     - 0.004
+     - not run
+
+Every column read three words right, the power-up read ended and Q held through the long write
+at every crossing. The offsets of +/-0.25 mV are half the search's last bracket. The power-up
+read also ended at all five corners (``signoff sim ... powerup --corner tt,ss,ff,sf,fs``), but
+its row still runs at tt alone in CI.

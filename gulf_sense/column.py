@@ -23,13 +23,16 @@ class BenchError(Exception):
     pass
 
 
+def _within(edges, start, stop):
+    return edges[(edges > start) & (edges < stop)]
+
+
 def read_figures(time, vdd, wordline, sae, bl, blb, q, start, stop, expected):
     """Split at SAE (V), WL to SAE (s) and whether Q took the expected level, for one read."""
-    window = lambda edges: edges[(edges > start) & (edges < stop)]
-    rises = window(crossings(time, wordline, vdd / 2, rising=True))
+    rises = _within(crossings(time, wordline, vdd / 2, rising=True), start, stop)
     if not len(rises):
         raise BenchError(f"the wordline does not rise between {start * 1e9:g} and {stop * 1e9:g} ns")
-    fires = window(crossings(time, sae, vdd / 2, rising=True))
+    fires = _within(crossings(time, sae, vdd / 2, rising=True), start, stop)
     fires = fires[fires > rises[0]]
     if not len(fires):
         raise BenchError(f"SAE does not rise after the wordline at {rises[0] * 1e9:.3f} ns")

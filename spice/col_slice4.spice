@@ -1,4 +1,4 @@
-* Four column slices at the 2.5 um column pitch
+* Four column slices at the 3.5 um column pitch
 
 .include col_slice.spice
 
@@ -8,9 +8,4 @@ XS1 BL1 BLB1 PRE_B WEN DW1 SAE Q1 VDD VSS col_slice
 XS2 BL2 BLB2 PRE_B WEN DW2 SAE Q2 VDD VSS col_slice
 XS3 BL3 BLB3 PRE_B WEN DW3 SAE Q3 VDD VSS col_slice
 
-* ESTIMATED WIRE LOADS
-* lines across the four slices: 4 x 2.5 um = 10 um at 0.2 fF/um = 2 fF each
-CSAE SAE VSS 2f
-CPRE PRE_B VSS 2f
-CWEN WEN VSS 2f
 .ends

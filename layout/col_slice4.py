@@ -1,0 +1,474 @@
+import sys
+from pathlib import Path
+
+import gdstk
+
+# LAYERS (sky130A.map)
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET1_TEXT = (68, 5)
+
+GRID = 0.005
+PITCH = 3.5
+SLICES = 4
+CELL_LEFT = -0.3
+CELL_RIGHT = SLICES * PITCH + 0.3
+TAP_LEFT = 0.1
+TAP_RIGHT = SLICES * PITCH - 0.1
+VSS_STRAP = -0.8
+SAE_STRAP = SLICES * PITCH + 0.65
+VDD_STRAP = SLICES * PITCH + 1.15
+
+# TRACKS (from the slice centre)
+BL_X = 1.455
+OUT_X = 1.015
+
+# Stretch lines (y, extra height): every edge above a line moves up by its extra height, which
+# opens the spacing across it without redrawing the rows above.
+STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02), (-26.1, 0.05),
+           (-33.15, 0.02)]
+
+shapes = {}
+labels = []
+bands = []  # (bottom, top, kind) for wells and implants
+origin = 0.0
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def stretch(y):
+    return y + sum(extra for line, extra in STRETCH if y > line)
+
+
+def box(layer, x0, y0, x1, y1, absolute=False):
+    shift = 0.0 if absolute else origin
+    x0, x1 = sorted((snap(x0 + shift), snap(x1 + shift)))
+    y0, y1 = sorted((snap(stretch(y0)), snap(stretch(y1))))
+    shapes.setdefault(layer, []).append(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def wire(layer, points, width):
+    half = width / 2
+    for (xa, ya), (xb, yb) in zip(points, points[1:]):
+        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+
+
+def label(text, x, y):
+    labels.append(gdstk.Label(text, (snap(x + origin), snap(stretch(y))), layer=MET1_TEXT[0], texttype=MET1_TEXT[1]))
+
+
+# CONTACTS
+def licon_column(x, y0, y1):
+    """Diffusion contacts between y0 and y1 with li1 over them."""
+    count = max(1, int((y1 - y0 - 0.16 + 0.17 + 1e-9) / 0.34))
+    span = count * 0.34 - 0.17
+    start = (y0 + y1) / 2 - span / 2
+    for index in range(count):
+        bottom = start + index * 0.34
+        box(LICON, x - 0.085, bottom, x + 0.085, bottom + 0.17)
+    box(LI, x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
+
+
+def mcon(x, y, tall=True):
+    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    if tall:
+        box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+    else:
+        box(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
+
+
+def via(x, y):
+    box(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+    box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def stack(x, y):
+    """li1 up to met2."""
+    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    via(x, y)
+
+
+def pad(x, y, along="v"):
+    """Poly contact pad centred on (x, y)."""
+    box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    if along == "v":
+        box(LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
+    else:
+        box(LI, x - 0.175, y - 0.085, x + 0.175, y + 0.085)
+    box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+
+
+# DEVICES
+def row(left, top, width, parts):
+    """One diffusion strip with vertical gates.
+
+    parts runs left to right: ("net", length) for a region, a bare number for a gate of
+    that length. A net starting with "~" is left uncontacted.
+    """
+    bottom = top - width
+    x = left
+    for part in parts:
+        if isinstance(part, tuple):
+            net, length = part
+            if not net.startswith("~"):
+                licon_column(x + length / 2, bottom, top)
+            x += length
+        else:
+            box(POLY, x, bottom - 0.13, x + part, top + 0.13)
+            x += part
+    box(DIFF, left, bottom, x, top)
+
+
+def link(x, length, low, high):
+    """Gate poly running on across the gap between two rows."""
+    box(POLY, x - length / 2, low, x + length / 2, high)
+
+
+def tap_row(bottom, kind):
+    top = bottom + 0.41
+    box(TAP, TAP_LEFT, bottom, TAP_RIGHT, top, absolute=True)
+    x = TAP_LEFT + 0.12
+    while x + 0.17 <= TAP_RIGHT - 0.12 + 1e-9:
+        box(LICON, x, bottom + 0.12, x + 0.17, bottom + 0.29, absolute=True)
+        x += 0.34
+    strap = VSS_STRAP if kind == "PT" else VDD_STRAP
+    left, right = (strap - 0.15, TAP_RIGHT + 0.3) if kind == "PT" else (TAP_LEFT, strap + 0.15)
+    box(LI, left, bottom, right, top, absolute=True)
+    box(MCON, strap - 0.085, bottom + 0.12, strap + 0.085, bottom + 0.29, absolute=True)
+    bands.append((bottom, top, kind))
+
+
+def band(bottom, top, kind):
+    bands.append((bottom, top, kind))
+
+
+# COLUMN SLICE
+def slice_devices():
+    # DATA INVERTER
+    row(-0.365, -1.11, 0.42, [("DW_B", 0.29), 0.15, ("VDD", 0.29)])
+    row(-0.365, -2.23, 0.42, [("DW_B", 0.29), 0.15, ("VSS", 0.29)])
+    link(0, 0.15, -2.23, -1.53)
+    box(POLY, -0.075, -2.045, 0.695, -1.715)
+    pad(0.56, -1.88)
+    box(LI, -0.305, -2.6, -0.135, -1.16)
+    box(LI, 0.135, -1.4, 0.305, -0.5)  # to n-tap above
+    box(LI, 0.135, -3.2, 0.305, -2.5)  # to p-tap below
+    mcon(0.56, -1.88)
+    mcon(-0.22, -2.44)
+    wire(MET1, [(0.56, -1.88), (0.56, -3.0), (0.735, -3.0), (0.735, -3.825)], 0.23)
+    wire(MET1, [(-0.22, -2.44), (-0.22, -3.0), (-0.735, -3.0), (-0.735, -3.825)], 0.23)
+
+    # WRITE DRIVER
+    row(-1.1, -4.1, 2.0, [("BL", 0.29), 0.15, ("~NBL", 0.34), 0.15, ("VSS", 0.34), 0.15,
+                          ("~NBLB", 0.34), 0.15, ("BLB", 0.29)])
+    for side in (-1, 1):
+        box(POLY, side * 0.81, -4.0, side * 0.66, -3.7)
+        pad(side * 0.735, -3.825)
+        mcon(side * 0.735, -3.825)
+        box(LI, side * 1.54, -5.185, side * 0.87, -5.015)
+        mcon(side * BL_X, -5.1)
+    box(LI, -0.085, -4.3, 0.085, -3.2)
+    box(POLY, -0.32, -6.54, 0.32, -6.21)
+    pad(0, -6.375, "h")
+    stack(0, -6.375)
+
+    # PRECHARGE
+    row(-0.61, -7.57, 1.0, [("BL", 0.29), 0.15, ("VDD", 0.34), 0.15, ("BLB", 0.29)])
+    box(LI, -0.085, -7.9, 0.085, -7.0)
+    box(POLY, -0.32, -9.01, 0.32, -8.68)
+    pad(0, -8.845, "h")
+    stack(0, -8.845)
+    row(-0.365, -9.12, 1.0, [("BL", 0.29), 0.15, ("BLB", 0.29)])
+    for side in (-1, 1):
+        box(LI, side * 1.54, -8.155, side * 0.38, -7.985)
+        mcon(side * BL_X, -8.07)
+        box(LI, side * 1.54, -9.705, side * 0.135, -9.535)
+        mcon(side * BL_X, -9.62)
+
+    # ACCESS DEVICES
+    for side in (-1, 1):
+        outer, inner = ("BL", "OUT") if side < 0 else ("BLB", "OUTB")
+        row(-1.6 if side < 0 else 0.87, -11.47, 0.42,
+            [(outer if side < 0 else inner, 0.29), 0.15, (inner if side < 0 else outer, 0.29)])
+        box(POLY, side * 1.31, -11.47, side * 1.16, -11.19)
+        mcon(side * BL_X, -11.68)
+        mcon(side * OUT_X, -11.68)
+    pad(0.5, -11.265, "h")
+    stack(0.5, -11.265)
+
+    # LATCH
+    row(-0.685, -12.0, 2.0, [("OUT", 0.29), 0.25, ("VDD", 0.29), 0.25, ("OUTB", 0.29)])
+    box(LI, -0.085, -12.2, 0.085, -10.8)
+    row(-0.685, -15.0, 2.0, [("OUT", 0.29), 0.25, ("TAIL", 0.29), 0.25, ("OUTB", 0.29)])
+    row(-0.685, -17.5, 2.0, [("OUTB", 0.29), 0.25, ("TAIL", 0.29), 0.25, ("OUT", 0.29)])
+    for side in (-1, 1):
+        link(side * 0.27, 0.25, -15.0, -14.0)
+    box(NPC, -0.455, -14.91, 0.455, -14.09)
+    pad(-0.27, -14.275, "h")
+    pad(0.27, -14.725, "h")
+    box(LI, -0.27, -14.36, OUT_X + 0.085, -14.19)
+    box(LI, -OUT_X - 0.085, -14.81, 0.27, -14.64)
+    mcon(OUT_X, -14.275)
+    mcon(-OUT_X, -14.725)
+    for side in (-1, 1):
+        for y in (-13.0, -16.0):
+            box(LI, side * (OUT_X + 0.085), y - 0.085, side * 0.455, y + 0.085)
+            mcon(side * OUT_X, y)
+    for side, y in ((-1, -18.0), (1, -19.0)):
+        mcon(side * 0.54, y)
+        via(side * 0.54, y)
+        wire(MET2, [(side * 0.54, y), (-side * OUT_X, y)], 0.32)
+        via(-side * OUT_X, y)
+    box(LI, -0.085, -20.5, 0.085, -15.2)
+    for side in (-1, 1):
+        box(POLY, side * 0.635, -19.94, side * 0.145, -19.61)
+        pad(side * 0.5, -19.775, "h")
+        box(LI, side * (OUT_X + 0.085), -19.86, side * 0.5, -19.69)
+        mcon(side * OUT_X, -19.775)
+    for side in (-1, 1):
+        wire(MET1, [(side * OUT_X, -11.6), (side * OUT_X, -23.15)], 0.23)
+
+    # FOOTSWITCH
+    row(-0.585, -20.3, 1.5, [("VSS", 0.29), 0.15, ("TAIL", 0.29), 0.15, ("VSS", 0.29)])
+    box(POLY, -0.295, -22.24, 0.295, -21.91)
+    pad(0, -22.075, "h")
+    stack(0, -22.075)
+    for side in (-1, 1):
+        box(LI, side * 0.355, -22.5, side * 0.525, -21.6)
+
+    # SENSING INVERTERS
+    row(-0.705, -23.45, 0.84, [("OUT_LOW", 0.29), 0.15, ("VSS", 0.53), 0.15, ("OUTB_LOW", 0.29)])
+    row(-0.705, -24.99, 0.42, [("OUT_LOW", 0.29), 0.15, ("SENSE_SUPPLY", 0.53), 0.15, ("OUTB_LOW", 0.29)])
+    box(LI, -0.085, -23.6, 0.085, -22.6)
+    for side in (-1, 1):
+        link(side * 0.34, 0.15, -24.99, -24.29)
+        box(POLY, side * 0.415, -23.32, side * 0.265, -23.0)
+        pad(side * 0.34, -23.15)
+        box(LI, side * (OUT_X + 0.085), -23.235, side * 0.34, -23.065)
+        mcon(side * OUT_X, -23.15)
+        box(LI, side * 0.645, -25.3, side * 0.475, -23.6)
+        mcon(side * 0.56, -25.2)
+
+    # SENSE ENABLE INVERTER
+    row(-1.705, -23.45, 0.42, [("VSS", 0.29), 0.15, ("SAE_B", 0.29)])
+    row(-1.705, -24.99, 0.42, [("VDD", 0.29), 0.15, ("SAE_B", 0.29)])
+    link(-1.34, 0.15, -24.99, -23.87)
+    box(POLY, -1.695, -24.805, -1.265, -24.475)
+    pad(-1.56, -24.64)
+    stack(-1.56, -24.64)
+    box(LI, -1.645, -23.7, -1.475, -22.6)
+    box(LI, -1.645, -27.5, -1.475, -25.2)
+    box(LI, -1.205, -26.0, -1.035, -23.6)
+    box(LI, -1.205, -26.0, 0.22, -25.83)
+
+    # SENSING SUPPLY HEADER
+    row(-0.145, -26.21, 0.84, [("SENSE_SUPPLY", 0.29), 0.15, ("VDD", 0.29)])
+    box(POLY, 0.145, -26.21, 0.295, -25.75)
+    pad(0.22, -25.915, "h")
+    box(LI, 0.355, -27.5, 0.525, -26.8)
+    mcon(0, -25.2)
+    mcon(0, -26.6)
+    wire(MET1, [(0, -25.2), (0, -26.6)], 0.23)
+
+    # SET AND RESET GATES
+    row(-1.385, -28.21, 0.42, [("VDD", 0.29), 0.15, ("RESET_B", 0.53), 0.15, ("VDD", 0.53), 0.15,
+                               ("SET_B", 0.53), 0.15, ("VDD", 0.29)])
+    row(-1.385, -29.49, 0.84, [("RESET_B", 0.29), 0.15, ("~NRESET", 0.53), 0.15, ("VSS", 0.53), 0.15,
+                               ("~NSET", 0.53), 0.15, ("SET_B", 0.29)])
+    for x in (-1.02, -0.34, 0.34, 1.02):
+        link(x, 0.15, -29.49, -28.63)
+    for x in (-1.24, 0, 1.24):
+        box(LI, x - 0.085, -28.4, x + 0.085, -27.6)
+    box(POLY, -0.415, -29.13, 0.415, -28.8)
+    pad(0, -28.965, "h")
+    stack(0, -28.965)
+    for side in (-1, 1):
+        pad(side * 1.02, -28.965)
+        mcon(side * 1.02, -28.965)
+        wire(MET1, [(side * 0.56, -25.2), (side * 0.56, -28.965), (side * 1.02, -28.965)], 0.23)
+        box(LI, side * 0.765, -29.49, side * 0.595, -28.4)
+        box(LI, side * 1.325, -29.49, side * 0.595, -29.32)
+        box(LI, side * 1.325, -29.7, side * 1.155, -29.32)
+        mcon(side * 1.24, -29.91)
+    box(LI, -0.085, -31.0, 0.085, -30.0)
+
+    # SR LATCH
+    row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("VSS", 0.53), 0.15,
+                               ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
+    row(-1.385, -33.25, 0.42, [("VDD", 0.29), 0.15, ("HOLD_QB", 0.53), 0.15, ("VDD", 0.53), 0.15,
+                               ("HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    for x in (-1.02, -0.34, 0.34, 1.02):
+        link(x, 0.15, -33.25, -32.38)
+    box(LI, -0.085, -31.8, 0.085, -30.9)
+    for x in (-1.24, 0, 1.24):
+        box(LI, x - 0.085, -34.2, x + 0.085, -33.5)
+    for side in (-1, 1):
+        wire(MET1, [(side * 1.24, -29.91), (side * 1.24, -31.34), (side * 0.34, -31.34), (side * 0.34, -32.94)], 0.23)
+        pad(side * 0.34, -32.94)
+        mcon(side * 0.34, -32.94)
+        pad(side * 1.02, -32.94)
+        box(LI, side * 0.765, -33.3, side * 0.595, -32.4)
+        box(LI, side * 1.325, -32.57, side * 0.595, -32.4)
+        box(LI, side * 1.325, -32.57, side * 1.155, -32.2)
+
+    # Cross-coupling: HOLD_QB on met1 below the pads, HOLD_Q on met2 below that
+    mcon(1.02, -32.94)
+    mcon(-0.68, -33.34, tall=False)
+    wire(MET1, [(-0.68, -33.34), (1.1, -33.34)], 0.23)
+    wire(MET1, [(1.02, -32.94), (1.02, -33.34)], 0.23)
+    box(LI, 0.595, -33.84, 0.765, -33.3)
+    stack(0.68, -33.755)
+    wire(MET2, [(0.68, -33.755), (-1.3, -33.755)], 0.32)
+    via(-1.3, -33.755)
+    box(LI, -1.385, -33.025, -1.02, -32.855)
+    mcon(-1.3, -32.94)
+    wire(MET1, [(-1.3, -33.755), (-1.3, -32.94)], 0.23)
+
+    # Q DRIVER
+    row(-0.365, -34.88, 2.0, [("Q", 0.29), 0.15, ("VDD", 0.29)])
+    row(-0.365, -37.58, 1.0, [("Q", 0.29), 0.15, ("VSS", 0.29)])
+    link(0, 0.15, -37.58, -36.88)
+    box(POLY, -0.075, -37.395, 0.695, -37.065)
+    pad(0.56, -37.23)
+    mcon(0.56, -37.23)
+    wire(MET1, [(1.1, -33.34), (1.1, -37.23), (0.56, -37.23)], 0.14)
+    box(LI, 0.135, -35.1, 0.305, -34.3)
+    box(LI, 0.135, -39.1, 0.305, -38.3)
+    box(LI, -0.305, -38.3, -0.135, -35.1)
+    mcon(-0.22, -36.0)
+    box(MET1, -0.38, -36.16, -0.06, -35.84)
+
+    # BITLINES
+    for side in (-1, 1):
+        wire(MET1, [(side * BL_X, 0.0), (side * BL_X, -11.68)], 0.23)
+
+
+def slice_labels(index):
+    label(f"BL{index}", -BL_X, -0.1)
+    label(f"BLB{index}", BL_X, -0.1)
+    label(f"DW{index}", 0.735, -3.3)
+    label(f"Q{index}", -0.22, -36.0)
+    if index == 0:
+        label("WEN", 0, -6.375)
+        label("PRE_B", 0, -8.845)
+
+
+# WHOLE CELL
+def draw():
+    global origin
+    for index in range(SLICES):
+        origin = PITCH / 2 + index * PITCH
+        slice_devices()
+        slice_labels(index)
+    origin = 0.0
+
+    # TAPS
+    tap_row(-0.71, "NT")
+    tap_row(-3.46, "PT")
+    tap_row(-7.17, "NT")
+    tap_row(-10.93, "NT")
+    tap_row(-22.8, "PT")
+    tap_row(-27.81, "NT")
+    tap_row(-31.14, "PT")
+    tap_row(-34.48, "NT")
+    tap_row(-39.39, "PT")
+
+    # SENSE ENABLE LINE OVER THE ACCESS DEVICES
+    box(POLY, 0.3, -11.34, SLICES * PITCH - 0.3, -11.19, absolute=True)
+
+    # DEVICE BANDS
+    for bottom, top, kind in [(-1.53, -1.11, "P"), (-2.65, -2.23, "N"), (-6.1, -4.1, "N"),
+                              (-10.12, -7.57, "P"), (-14.0, -11.47, "P"), (-21.8, -15.0, "N"),
+                              (-24.29, -23.45, "N"), (-27.05, -24.99, "P"), (-28.63, -28.21, "P"),
+                              (-30.33, -29.49, "N"), (-32.38, -31.54, "N"), (-33.67, -33.25, "P"),
+                              (-36.88, -34.88, "P"), (-38.58, -37.58, "N")]:
+        band(bottom, top, kind)
+
+    wells_and_implants()
+
+    # LATCH SHIELDS
+    # Magic couples the OUT and OUTB tracks of neighbouring slices across the strip edge (0.4 fF)
+    # and the outer tracks of the end slices to the straps, so a VSS line runs along every edge.
+    for index in range(SLICES + 1):
+        x = index * PITCH
+        box(MET1, x - 0.115, -23.6, x + 0.115, -12.0, absolute=True)
+        box(LI, x - 0.085, -22.5, x + 0.085, -12.1, absolute=True)
+        box(MCON, x - 0.085, -22.68, x + 0.085, -22.51, absolute=True)
+
+    # SUPPLY AND SENSE ENABLE STRAPS
+    top, bottom = -0.2, -39.49
+    box(MET1, VSS_STRAP - 0.15, bottom, VSS_STRAP + 0.15, top, absolute=True)
+    box(MET1, VDD_STRAP - 0.15, bottom, VDD_STRAP + 0.15, top, absolute=True)
+    box(MET1, SAE_STRAP - 0.15, -29.2, SAE_STRAP + 0.15, -11.0, absolute=True)
+    for y in (-11.265, -22.075, -24.64, -28.965):
+        box(MET2, 0.0, y - 0.16, SAE_STRAP + 0.16, y + 0.16, absolute=True)
+        box(VIA, SAE_STRAP - 0.075, y - 0.075, SAE_STRAP + 0.075, y + 0.075, absolute=True)
+    for y in (-6.375, -8.845):
+        box(MET2, PITCH / 2 - 0.16, y - 0.16, PITCH * (SLICES - 0.5) + 0.16, y + 0.16, absolute=True)
+    label("VSS", VSS_STRAP, -20.0)
+    label("VDD", VDD_STRAP, -20.0)
+    label("SAE", SAE_STRAP, -20.0)
+
+
+def wells_and_implants():
+    """Full-width stripes: each band gets its implant, the p-type bands their n-well."""
+    implant = {"P": PSDM, "NT": NSDM, "N": NSDM, "PT": PSDM}
+    well = {"P": True, "NT": True, "N": False, "PT": False}
+    ordered = sorted(bands, key=lambda item: -item[1])
+    edges = [ordered[0][1] + 0.2]
+    for upper, lower in zip(ordered, ordered[1:]):
+        gap_top, gap_bottom = upper[0], lower[1]
+        if gap_top - gap_bottom < 0.25:
+            raise ValueError(f"bands at {upper} and {lower} are too close")
+        if well[upper[2]] != well[lower[2]]:
+            inside = 0.18
+            outside = 0.34
+            if well[upper[2]]:
+                low, high = gap_bottom + outside, gap_top - inside
+            else:
+                low, high = gap_bottom + inside, gap_top - outside
+            if low > high + 1e-9:
+                raise ValueError(f"no room for the n-well edge between {upper} and {lower}")
+            edges.append((low + high) / 2)
+        else:
+            edges.append((gap_top + gap_bottom) / 2)
+    edges.append(ordered[-1][0] - 0.2)
+    for (bottom, top, kind), upper_edge, lower_edge in zip(ordered, edges, edges[1:]):
+        box(implant[kind], CELL_LEFT, lower_edge, CELL_RIGHT, upper_edge, absolute=True)
+        if well[kind]:
+            box(NWELL, CELL_LEFT, lower_edge, CELL_RIGHT, upper_edge, absolute=True)
+
+
+def main(path):
+    draw()
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = library.new_cell("col_slice4")
+    for layer, polygons in shapes.items():
+        merged = gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1])
+        if layer == NPC:
+            merged = gdstk.offset(merged, 0.135, join="miter", layer=layer[0], datatype=layer[1])
+            merged = gdstk.offset(merged, -0.135, join="miter", layer=layer[0], datatype=layer[1])
+        cell.add(*merged)
+    cell.add(*labels)
+    library.write_gds(path)
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/col_slice4.gds")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    main(str(target))

@@ -286,3 +286,27 @@ Every column read three words right, the power-up read ended and Q held through 
 at every crossing. The offsets of +/-0.25 mV are half the search's last bracket. The power-up
 read also ended at all five corners (``signoff sim ... powerup --corner tt,ss,ff,sf,fs``), but
 its row still runs at tt alone in CI.
+
+Edge slices offset by coupling to the straps
+--------------------------------------------
+
+On the first extraction of col_slice4 the middle slices read +/-0.25 mV without mismatch, but
+slice 3 read +23.75 mV and slice 0 -6.75 mV at tt. Below the access devices nothing lay
+between the OUT and OUTB tracks of neighbouring slices, and Magic coupled them by 0.40 fF
+across each strip edge. At the two ends that coupling went to the VSS strap instead, and slice
+3's OUTB saw 0.59 fF to the SAE strap against 0.22 fF on OUT. A VSS shield on met1 and li1 now
+runs along every strip edge from the latch down to the p-tap below the footswitch, and the
+coupling between neighbours fell to 0.08 fF.
+
+The order of the two met2 wires that cross in the lower latch row moves every slice by about
+2.5 mV. With OUT's wire above OUTB's, tt and ff read +2.25 to +2.75 mV and ss +0.25 mV. The
+other order is drawn, and its worst figure is 2.25 mV at ss, against 0.75 mV for the schematic
+(``signoff run signoff/col_slice4.toml`` and ``signoff sim signoff/col_slice4.toml sa_offset
+--corner ss --schematic``). The row offset_systematic bounds the largest of the four at 3 mV.
+The planted asymmetric wire (about 0.8 fF more on OUT of slice 2) moves that slice to -14.75 to
+-16.25 mV.
+
+Three rules met while drawing were new to us. Magic's licon.9 with
+psdm.5a needs a poly contact 0.235 um from P diffusion, p-taps included. KLayout's difftap.3 and
+npc.2 fire on diagonal spacings. The footswitch (3/0.15) is drawn as two 1.5 um fingers so that
+TAIL sits on the centre line, and LVS merges them.

@@ -30,30 +30,42 @@ inputs, predecodes the row and times precharge, wordline and write.
 ## Results
 
 Figures are from the transistor-level schematic (estimated wire loads, junction areas on every
-device) in ngspice, through the project's sign-off tool `signoff`. No block is drawn yet, so no
-figure comes from an extracted layout, and the real-number model is not built yet.
+device) in ngspice, through the project's sign-off tool `signoff`. col_slice4 is drawn and
+extracted in its own configuration (see Layout below), but the macro's benches do not simulate
+the extraction yet, and the real-number model is not built yet.
 
-All figures below come from one `signoff run signoff/sram16x16.toml` of the committed
-circuits, on the schematic. The worst corner is named.
+All figures below come from one clean-clone `.ci/run` of commit c3ec140 (`signoff run` on each
+configuration), on the schematic unless marked. The worst corner is named.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.59 ns (tt 1.00 ns) | ss | schematic |
-| bitline split at SAE, least column | 90 mV or more | 1004 mV | fs | schematic |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.45 mV | ss | schematic |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.64 ns (tt 1.04 ns) | ss | schematic |
+| bitline split at SAE, least column | 90 mV or more | 1017 mV | fs | schematic |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.37 mV | sf | schematic |
+| offset mean, 40 samples | own row, within 5 mV | -0.94 mV | ss | schematic |
+| largest offset of the four slices, no mismatch | own row, 3 mV | 2.25 mV | ss | extracted |
 | read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
 | checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | schematic |
-| read energy per word | 8 pJ or less | 5.99 pJ | tt (only) | schematic |
+| read energy per word | 8 pJ or less | 6.15 pJ | tt (only) | schematic |
 | model access time against transistors | 15 % or less | not built | | model |
+| one column, split at SAE | own row, 90 mV | 927 mV | fs | schematic |
 | first read after a VDD ramp with reset ends | yes | yes | tt | schematic |
-| write with CLK held high 10 us: SAE peak, Q held | own row | 0.7 mV, held | ff | schematic |
-| bitcell write, WL to flip | own row, 1 ns | 0.18 ns | fs, 85 C | schematic |
+| write with CLK held high 10 us: SAE peak, Q held | own row | 0.63 mV, held | ff | schematic |
+| bitcell write through the write driver, WL to flip | own row, 1 ns | 0.37 ns | ss, -40 C | schematic |
+| slice supply current in a held write | own row, 1.5 uA | 0.54 uA | ff | schematic |
+| latch input-referred noise (estimate) | own row, 2 mV | 1.33 mV | ff | schematic |
 
-The offset mean over all 160 amplifiers of the tt set is 0.14 mV, with sigma 6.99 mV, so at the
-limits of the specification (90 mV split, 12 mV sigma) a bit is 7.5 sigma from failing and at
-the measured figures far more (`make yield-check`). A hand estimate of the latch's
-input-referred noise, sqrt(kT/C) for its 25 fF nodes, is 0.4 mV. No `.noise` run has been made
-yet, and ngspice's devices are silent in transient, so no noise is in these figures. Rows still open are listed in `signoff/pending`.
+The offset mean over all 160 amplifiers of the tt set is -0.52 mV, with sigma 6.77 mV, so at
+the limits of the specification (90 mV split, 12 mV sigma) a bit is 7.5 sigma from failing and at
+the measured figures far more (the two steps of `make yield-check`, run on the 40-sample tt set,
+schematic, which also counted 22 wrong reads at the 10 mV split against 22.5 predicted).
+
+The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
+amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
+off, plus the noise that arrives during regeneration from the metastable point. It is 1.19 mV at
+tt and 1.33 mV at ff, the worst corner (schematic). ngspice has no periodic noise analysis and
+its devices are silent in transient, so this is an estimate, and no noise is in the other
+figures. Rows still open are listed in `signoff/pending`.
 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
 writing each word's inverse straight after its read, then reads all words back in order. A word
@@ -63,12 +75,30 @@ D pin and 10 fF.
 
 ![One read at tt](doc/img/read_tt.png)
 
-One read at tt (cycle 50 of the macro bench, word 1, from `signoff sim signoff/sram16x16.toml
+One read at tt in the previous revision, before the sensing header was added (cycle 50 of the
+macro bench, word 1, from `signoff sim signoff/sram16x16.toml
 macro --corner tt`, schematic). PRE_B rises 0.25 ns after the CLK pin, the wordline at 0.36 ns,
 SAE at 0.64 ns with a least split of 1.41 V, and the last Q settles at 1.00 ns. DONE (0.57 ns)
 ends the wordline at 0.85 ns. SAE stays high until precharge returns after the falling edge, and
 falls at 5.74 ns. `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these times for
 any access of a run.
+
+## Layout
+
+![col_slice4 as drawn](doc/img/col_slice4.png)
+
+The four column slices of col_slice4 are drawn by `layout/col_slice4.py` (gdstk) at a 3.5 um
+column pitch, 16.25 by 40.05 um with the supply and SAE straps. Each strip holds, from the
+bitline end down, the precharge, the access devices, the latch and the footswitch, the sensing
+and SR-latch stages, and the write driver. The latch quad is two rows with TAIL in the middle of
+each (OUT A TAIL B OUTB above OUTB B TAIL A OUT), OUT and OUTB are routed as mirror images, and a
+VSS shield runs along every strip edge. `signoff run signoff/col_slice4.toml` passes DRC
+(KLayout and Magic), LVS (172 devices, 21 ports) and extraction (132.6 fF of wiring, capacitance
+only), and signoff gives an area of 650.7 um2. Without mismatch, the largest offset of the four
+extracted slices is 2.25 mV at ss and 0.25 mV at tt and ff, against 0.75 mV for the schematic at
+ss (row offset_systematic, at most 3 mV). The extraction is not yet simulated in the macro, so
+every macro figure above is from the schematic. The picture is made by `$PYTHON_EXE
+layout/plot.py`.
 
 ## Ports
 
@@ -88,9 +118,9 @@ up before the rising edge and held until the sequencer's clock buffer has risen.
 
 ## Building and testing
 
-The project needs ngspice, Yosys (with its built-in `read_slang`), Icarus Verilog, the SKY130 PDK
-under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and `signoff`, the
-project's sign-off tool. `signoff` judges the benches against the specification's limits. Only a
+The project needs ngspice, Yosys (with its built-in `read_slang`), Icarus Verilog, Magic, netgen,
+KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and
+gdstk, and `signoff`, the project's sign-off tool. `signoff` judges the benches against the specification's limits. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
@@ -98,10 +128,14 @@ is listed in `signoff/pending`.
 |---|---|
 | `make` | builds from source (sequencer synthesis to kit-cell SPICE, typed-out netlists) and runs the macro bench at tt, printing its figures |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
+| `signoff run signoff/col_slice4.toml` | DRC, LVS and extraction of the drawn slices, their systematic offset, and the layout fault |
 | `make tables` | rebuilds the gm/ID, delay and threshold-mismatch tables in `gulf_sense/tables/` |
 | `make yield-check` | the 40-sample offset set at tt with the reduced-split read count against the yield prediction |
 
-`.ci/run` installs the Python packages and calls `make test`.
+`.ci/run` installs from Debian the tools that are missing and Debian serves (make, ngspice, Icarus
+Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machine image
+provides one (signoff, Magic, the SKY130 PDK, a Yosys with read_slang), installs the Python
+packages (with gdstk) and calls `make test`.
 
 ## Layout of the repository
 
@@ -109,6 +143,7 @@ is listed in `signoff/pending`.
 |---|---|
 | `spice/` | one block a file, hand-written SPICE; `array16x16.spice` and `sram16x16.spice` are typed out by the scripts beside them |
 | `rtl/` | `sram_ctrl.sv`, the sequencer |
+| `layout/` | gdstk script of col_slice4 and the script that draws its picture |
 | `synth/` | Yosys script and the netlist-to-SPICE writer for the sequencer |
 | `benches/` | ngspice decks; `macro_io.sp` is written by `python3 -m gulf_sense.macro stimulus` |
 | `gulf_sense/` | sizing tables, raw-file reader, figures of the macro, offset, yield and SNM benches |

@@ -36,15 +36,15 @@ CCLOCK CLOCK VSS 51f
 CDONE_N DONE_N VSS 34f
 
 * WORDLINES
-* The macro's 2 fF from the sequencer to the array, then the array's row line (4 fF, 36 ohm,
-* 4 fF). The other 15 cells of the row are two access gates each, about 1.6 fF a cell: seven on
+* The macro's 2 fF from the sequencer to the array, then the array's row line at the
+* 3.5 um column pitch (5.6 fF, 50 ohm, 5.6 fF). The other 15 cells of the row are two access gates each, about 1.6 fF a cell: seven on
 * the near half and eight on the far half.
-CWL0 WL0 VSS 17.2f
-RWL0 WL0 WL0_FAR 36
-CWL0_FAR WL0_FAR VSS 16.8f
-CWL1 WL1 VSS 17.2f
-RWL1 WL1 WL1_FAR 36
-CWL1_FAR WL1_FAR VSS 16.8f
+CWL0 WL0 VSS 18.8f
+RWL0 WL0 WL0_FAR 50
+CWL0_FAR WL0_FAR VSS 18.4f
+CWL1 WL1 VSS 18.8f
+RWL1 WL1 WL1_FAR 50
+CWL1_FAR WL1_FAR VSS 18.4f
 
 * COLUMN 0
 * Port end of the bitline at the slice with rows 8 to 15, far end with rows 0 to 7
@@ -114,12 +114,13 @@ XLOAD3 LBL12 LBL13 LBL14 LBL15 LBLB12 LBLB13 LBLB14 LBLB15 PRE_B VSS VSS VSS VSS
 XREPLICA RWL RPRE_B SAE DONE VDD VSS replica_sae
 
 * WIRE LOADS
-* the macro's lines over the array and across the slices, 50 um at 0.2 fF/um
-CRWL RWL VSS 10f
-CRPRE_B RPRE_B VSS 10f
-CDONE DONE VSS 10f
-CPRE_B PRE_B VSS 10f
-CSAE SAE VSS 10f
+* the macro's lines at 0.2 fF/um: over the array, 10 + 56 um, and across the four drawn
+* slices, 10 + 65 um
+CRWL RWL VSS 13.2f
+CRPRE_B RPRE_B VSS 13.2f
+CDONE DONE VSS 13.2f
+CPRE_B PRE_B VSS 15f
+CSAE SAE VSS 15f
 * slice output to its pin, a flop's D pin and 10 fF
 CQ0 Q0 VSS 13.7f
 CQ1 Q1 VSS 13.7f

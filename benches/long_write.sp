@@ -52,30 +52,32 @@ Cblb0 BLB0 0 12.5f
 Cblb1 BLB1 0 12.5f
 Cblb2 BLB2 0 12.5f
 Cblb3 BLB3 0 12.5f
-* wordlines: 32 access gates (about 0.8 fF each), 40 um of row and 10 um to the array (10 fF)
-Cwl0 WL0 0 32f
-Cwl1 WL1 0 36f
-Cwl2 WL2 0 36f
-Cwl3 WL3 0 36f
-Cwl4 WL4 0 36f
-Cwl5 WL5 0 36f
-Cwl6 WL6 0 36f
-Cwl7 WL7 0 36f
-Cwl8 WL8 0 36f
-Cwl9 WL9 0 36f
-Cwl10 WL10 0 36f
-Cwl11 WL11 0 36f
-Cwl12 WL12 0 36f
-Cwl13 WL13 0 36f
-Cwl14 WL14 0 36f
-Cwl15 WL15 0 36f
-* the other 12 slices on PRE_B, WEN and SAE (three quarters of their gates and wire)
-Cpre PRE_B 0 75f
-Cwen WEN 0 95f
-Csae SAE 0 85f
-Crwl RWL 0 10f
-Crpre RPRE_B 0 10f
-Cdone DONE 0 10f
+* wordlines: 32 access gates (about 0.8 fF each), 56 um of row at the 3.5 um column pitch and
+* 10 um to the array (13.2 fF); WL0 has 28 gates here, as four cells are drawn
+Cwl0 WL0 0 35.6f
+Cwl1 WL1 0 38.8f
+Cwl2 WL2 0 38.8f
+Cwl3 WL3 0 38.8f
+Cwl4 WL4 0 38.8f
+Cwl5 WL5 0 38.8f
+Cwl6 WL6 0 38.8f
+Cwl7 WL7 0 38.8f
+Cwl8 WL8 0 38.8f
+Cwl9 WL9 0 38.8f
+Cwl10 WL10 0 38.8f
+Cwl11 WL11 0 38.8f
+Cwl12 WL12 0 38.8f
+Cwl13 WL13 0 38.8f
+Cwl14 WL14 0 38.8f
+Cwl15 WL15 0 38.8f
+* the other 12 slices on PRE_B, WEN and SAE (three quarters of their gates and of 10 + 65 um of
+* wire across the four drawn slices); RWL, RPRE_B and DONE over the array, 10 + 56 um
+Cpre PRE_B 0 78.8f
+Cwen WEN 0 98.8f
+Csae SAE 0 88.8f
+Crwl RWL 0 13.2f
+Crpre RPRE_B 0 13.2f
+Cdone DONE 0 13.2f
 * outputs: a flop's D pin and 10 fF
 Cq0 Q0 0 11.7f
 Cq1 Q1 0 11.7f

@@ -36,7 +36,7 @@ RSPLITBLB3 VDD BLB3 5k
 * precharge off; SAE starts low and is raised between the two analyses
 VPRE PRE_SOURCE VSS DC {vdd}
 XPREBUF PRE_SOURCE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
-CPREREST PRE_B VSS 60f
+CPREREST PRE_B VSS 64f
 VSAE SAE_SOURCE VSS DC 0
 XSAEBUF SAE_SOURCE VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 CSAEREST SAE VSS 75f
@@ -50,6 +50,10 @@ CQ0 Q0 VSS 10f
 CQ1 Q1 VSS 10f
 CQ2 Q2 VSS 10f
 CQ3 Q3 VSS 10f
+
+* Start the operating points near the latch's metastable level. On the extracted slice, whose
+* two halves differ slightly, the solver otherwise settles in a stable state.
+.nodeset v(xdut.xs0.xsa.out)={0.41*vdd} v(xdut.xs0.xsa.outb)={0.41*vdd}
 
 .control
 set num_threads=1

@@ -19,10 +19,11 @@ CBLB2 BLB2 VSS 20f
 CBLB3 BLB3 VSS 20f
 
 * PRECHARGE CONTROL
-* other 12 columns: 36 pfet gates 1/0.15 at about 1.5 fF = 54 fF, plus 12 x 2.5 um x 0.2 fF/um = 6 fF
+* other 12 columns: 36 pfet gates 1/0.15 at about 1.5 fF = 54 fF, plus 12 x 4.06 um (a quarter of the
+* drawn slice) x 0.2 fF/um = 9.75 fF
 VPRE PRE_SOURCE VSS PULSE(0 {vdd} 1n 100p 100p 20n 40n)
 XPREBUF PRE_SOURCE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
-CPREREST PRE_B VSS 60f
+CPREREST PRE_B VSS 64f
 
 * SENSE ENABLE
 * the macro's SAE net is about 100 fF for 16 columns, so the other 12 add 100 x 12/16 = 75 fF

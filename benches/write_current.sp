@@ -33,9 +33,9 @@ Cblb1 BLB1 0 20f
 Cblb2 BLB2 0 20f
 Cblb3 BLB3 0 20f
 * the other 12 slices on PRE_B, WEN and SAE (three quarters of their gates and wire)
-Cpre PRE_B 0 75f
-Cwen WEN 0 95f
-Csae SAE 0 85f
+Cpre PRE_B 0 78.8f
+Cwen WEN 0 98.8f
+Csae SAE 0 88.8f
 * data lines: 10 um of wire each
 Cdw0 DW0 0 2f
 Cdw1 DW1 0 2f

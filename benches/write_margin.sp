@@ -32,11 +32,12 @@ XWRITE WRITE_ENABLE CLOCK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and2_4
 CCLOCK CLOCK VSS 54f
 
 * WORDLINE
-* The macro's 2 fF from the sequencer to the array, then the row line (4 fF, 36 ohm, 4 fF) and
+* The macro's 2 fF from the sequencer to the array, then the row line at the 3.5 um column
+* pitch (5.6 fF, 50 ohm, 5.6 fF) and
 * the other 15 cells of the row, about 1.6 fF a cell
-CWL0 WL0 VSS 17.2f
-RWL0 WL0 WL0_FAR 36
-CWL0_FAR WL0_FAR VSS 16.8f
+CWL0 WL0 VSS 18.8f
+RWL0 WL0 WL0_FAR 50
+CWL0_FAR WL0_FAR VSS 18.4f
 
 * COLUMN 0
 * The written cell is at the far end of the bitline (row 0). The other 15 cells are their
@@ -79,13 +80,14 @@ XLOAD2 LBL8 LBL9 LBL10 LBL11 LBLB8 LBLB9 LBLB10 LBLB11 PRE_B WEN VSS VSS VSS VSS
 XLOAD3 LBL12 LBL13 LBL14 LBL15 LBLB12 LBLB13 LBLB14 LBLB15 PRE_B WEN VSS VSS VSS VSS VSS LQ12 LQ13 LQ14 LQ15 VDD VSS col_slice4
 
 * WIRE LOADS
-* PRE_B and WEN across the slices, 50 um at 0.2 fF/um; DW0 to DW3, 20 to 27.5 um
-CPRE_B PRE_B VSS 10f
-CWEN WEN VSS 10f
+* PRE_B and WEN across the four drawn slices, 10 + 65 um at 0.2 fF/um; DW0 to DW3, 20 um down
+* plus 4.0625 um a column across
+CPRE_B PRE_B VSS 15f
+CWEN WEN VSS 15f
 CDW0 DW0 VSS 4f
-CDW1 DW1 VSS 4.5f
-CDW2 DW2 VSS 5f
-CDW3 DW3 VSS 5.5f
+CDW1 DW1 VSS 4.812f
+CDW2 DW2 VSS 5.625f
+CDW3 DW3 VSS 6.438f
 
 .tran 5p 5n
 .save v(vdd) v(wl0) v(wen) v(bl0) v(blb0) v(xcell.q) v(xcell.qb)

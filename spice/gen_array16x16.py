@@ -8,7 +8,7 @@ HALF = 8  # cells on each end of a line
 # GEOMETRY
 # The column pitch is the drawn col_slice4 strip; the row pitch is an estimate, since the
 # bitcell is not drawn.
-COLUMN_PITCH_UM = 2.5
+COLUMN_PITCH_UM = 3.5
 ROW_PITCH_UM = 2.5
 METAL_FF_PER_UM = 0.2
 METAL_OHM_PER_SQUARE = 0.125

@@ -2,9 +2,12 @@
 import sys
 from pathlib import Path
 
-from gen_array16x16 import BIT_LINE_UM, COLUMN_PITCH_UM, METAL_FF_PER_UM, WORD_LINE_UM
+from gen_array16x16 import BIT_LINE_UM, METAL_FF_PER_UM, WORD_LINE_UM
 
 BITS = range(16)
+# drawn width of one col_slice4 with its supply and SAE straps (layout/col_slice4.py)
+SLICE_WIDTH_UM = 16.25
+SLICES_UM = 4 * SLICE_WIDTH_UM
 
 
 def names(prefix, indices=BITS):
@@ -53,12 +56,14 @@ def netlist():
     load = f"{across_array * METAL_FF_PER_UM:.4g}f"
     lines.append(f"* Over the array to the replica column, 10 + {WORD_LINE_UM:g} um: {load}")
     lines += [f"C{net.lower()} {net} VSS {load}" for net in ("RWL", "RPRE_B", "DONE")]
-    lines.append(f"* Down to the slices and across 16 columns, 10 + {WORD_LINE_UM:g} um: {load}")
-    lines += [f"C{net.lower()} {net} VSS {load}" for net in ("PRE_B", "WEN")]
-    lines.append(f"* Replica to the far column, 10 + {WORD_LINE_UM:g} um: {load}")
-    lines.append(f"Csae SAE VSS {load}")
-    lines.append(f"* Write data, 20 um down plus {COLUMN_PITCH_UM:g} um a column across")
-    lines += [f"Cdw{j} DW{j} VSS {(20 + COLUMN_PITCH_UM * j) * METAL_FF_PER_UM:.4g}f" for j in BITS]
+    across_slices = 10 + SLICES_UM
+    slice_load = f"{across_slices * METAL_FF_PER_UM:.4g}f"
+    lines.append(f"* Down to the slices and across the four drawn slices, 10 + {SLICES_UM:g} um: {slice_load}")
+    lines += [f"C{net.lower()} {net} VSS {slice_load}" for net in ("PRE_B", "WEN")]
+    lines.append(f"* Replica to the far slice, 10 + {SLICES_UM:g} um: {slice_load}")
+    lines.append(f"Csae SAE VSS {slice_load}")
+    lines.append(f"* Write data, 20 um down plus {SLICE_WIDTH_UM / 4:g} um a column across")
+    lines += [f"Cdw{j} DW{j} VSS {(20 + SLICE_WIDTH_UM / 4 * j) * METAL_FF_PER_UM:.4g}f" for j in BITS]
     lines.append("* Slice output to its pin, 10 um: 2 fF")
     lines += [f"Cq{j} Q{j} VSS {10 * METAL_FF_PER_UM:g}f" for j in BITS]
     lines.append(".ends sram16x16")

@@ -284,8 +284,9 @@ is a fixed capacitor, so the res and cap settings of a crossing change nothing h
 
 Every column read three words right, the power-up read ended and Q held through the long write
 at every crossing. The offsets of +/-0.25 mV are half the search's last bracket. The power-up
-read also ended at all five corners (``signoff sim ... powerup --corner tt,ss,ff,sf,fs``), but
-its row still runs at tt alone in CI.
+read also ended at all five corners (``signoff sim ... powerup --corner tt,ss,ff,sf,fs``), and its
+row now runs at every corner in CI. The table is from the schematic at the 2.5 um column pitch;
+it was not run again on the extracted slice.
 
 Edge slices offset by coupling to the straps
 --------------------------------------------
@@ -310,3 +311,61 @@ Three rules met while drawing were new to us. Magic's licon.9 with
 psdm.5a needs a poly contact 0.235 um from P diffusion, p-taps included. KLayout's difftap.3 and
 npc.2 fire on diagonal spacings. The footswitch (3/0.15) is drawn as two 1.5 um fingers so that
 TAIL sits on the centre line, and LVS merges them.
+
+Noise bench on the extracted slice
+----------------------------------
+
+The first ``sa_noise`` run on the extracted slice printed no noise figure at tt. With SAE high
+and no split, the operating point came out in a stable state (OUT at 0 V, OUTB at VDD) rather
+than the metastable one, so the bench's own guard refused it. On the schematic the two halves
+are exactly alike and Newton stays on the symmetric solution, but the extracted halves differ in
+their junction areas. A ``.nodeset`` of both outputs at 0.41 VDD (the schematic's metastable
+level at tt, 0.733 V) now starts the solver there. The extracted slice reads 1.02 mV at tt,
+0.82 mV at ss and 1.15 mV at ff (``signoff sim signoff/sram16x16.toml sa_noise --corner C``),
+with OUT and OUTB equal within 1e-8 V at the operating point.
+
+Extracted slices in the macro
+-----------------------------
+
+The macro configuration gives col_slice4 its layout, so every bench that instantiates the slice
+simulates Magic's extraction (capacitance only). The array and macro wire loads were rescaled to
+the drawn 3.5 um column pitch at the same time: a wordline is 56 um (5.6 fF at each end,
+50 ohm), the lines over the array to the replica column 10 + 56 um (13.2 fF) and the lines
+across the four slices 10 + 65 um (15 fF). The bitlines keep the estimated 2.5 um row pitch,
+since the bitcell is not drawn.
+
+The extracted macro holds 3,232 MOS devices (each slice 176, against 172 in the schematic,
+because each footswitch is drawn as two fingers), 2,547 capacitors
+(2,372 of them from the four extractions) and 48 resistors, and the macro deck 3,760 MOS
+devices with its drivers and flops. One ``signoff sim signoff/sram16x16.toml macro --corner C``
+each, with about eight other jobs on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU time
+     - Wall time
+     - Memory
+   * - tt
+     - 894 s
+     - 982 s
+     - 2.78 GB
+   * - ss
+     - 904 s
+     - 990 s
+     - 2.78 GB
+
+The extraction slows the read. At ss, in cycle 50 of the macro bench (word 1), SAE rises
+0.09 ns later (1.103 ns against 1.015 ns on the schematic), because the SAE strap and the four
+slices' local inverters add load, and SAE to the last Q grows from 0.654 ns to 0.871 ns, because
+the latch, the SR stage and the Q driver carry their wiring (``python3 -m gulf_sense.macro events
+FOLDER --cycle 50`` on both runs). Access time rises by 17 % at tt and 19 % at ss, and stays far
+inside the 4.5 ns limit and the 3 ns stretch.
+
+The 40-sample offset sets (``make yield-check``, record in ``doc/yield_check.txt``) give a sigma of
+7.40 to 7.96 mV on the extracted slices, against 6.24 to 6.37 mV on the schematic, with means of
+-0.24 to -2.04 mV. The seeds and device sizes are the same, so the wiring capacitance inside the
+latch raises its sensitivity to the same threshold mismatch. We have not yet found which node
+carries most of it. The wrong reads at the 10 mV check split stay inside their binomial bounds at
+every corner.

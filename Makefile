@@ -18,7 +18,11 @@ $(CTRL)/sram_ctrl_syn.v: rtl/sram_ctrl.sv synth/sram_ctrl.tcl
 	mkdir -p $(CTRL)
 	yosys -q -c synth/sram_ctrl.tcl
 
-$(CTRL)/sram_ctrl.spice: $(CTRL)/sram_ctrl_syn.v synth/netlist_to_spice.py
+$(CTRL)/sram_ctrl.cdl: $(CTRL)/sram_ctrl_syn.v synth/sram_ctrl_cdl.tcl
+	openroad -no_init -no_splash -exit synth/sram_ctrl_cdl.tcl > $(CTRL)/sram_ctrl_cdl.log \
+	  || { cat $(CTRL)/sram_ctrl_cdl.log; exit 1; }
+
+$(CTRL)/sram_ctrl.spice: $(CTRL)/sram_ctrl.cdl synth/netlist_to_spice.py
 	$(PYTHON) synth/netlist_to_spice.py $< $@
 
 # TYPED-OUT NETLISTS

@@ -26,6 +26,7 @@ module sram_ctrl (
   logic [15:0] select;
   logic        read_enable;
   logic        write_enable;
+  logic        write_request;    // incoming, for the data latches
 
   // CLOCK AND DONE
   (* keep *) sky130_fd_sc_hd__clkbuf_8 clock_buffer (.A(CLK), .X(clock));
@@ -51,6 +52,7 @@ module sram_ctrl (
 
   assign read_enable  = enable & ~write;
   assign write_enable = enable & write;
+  assign write_request = EN & WE;
 
   // WORDLINE GATES
   // Each wordline and RWL leaves through one kit gate that sees the buffered clock, so
@@ -73,9 +75,14 @@ module sram_ctrl (
   (* keep *) sky130_fd_sc_hd__and2_4 write_gate (.A(write_enable), .B(clock), .X(WEN));
 
   // DATA LATCHES
-  // The data latches open on the WEN net itself, so a late WEN keeps them closed and the
-  // write data never changes while a cell is still open.
-  (* keep *) sky130_fd_sc_hd__nor2_2 data_gate (.A(clock), .B(WEN), .Y(data_open));
+  // The data latches open only in the low phase ahead of a write, so DW and the write drivers
+  // stay still in reads and idle cycles. The write request is taken from the pins, because the
+  // latched one falls a latch delay after WEN and would open the latches briefly when a read
+  // follows a write. They also wait for the WEN net itself, so a late WEN keeps them closed and
+  // the write data never changes while a cell is still open.
+  (* keep *) sky130_fd_sc_hd__nor3b_2 data_gate (
+      .A(clock), .B(WEN), .C_N(write_request), .Y(data_open)
+  );
 
   for (genvar bit_index = 0; bit_index < 16; bit_index++) begin : data_latch
     (* keep *) sky130_fd_sc_hd__dlrtp_1 latch (
@@ -84,50 +91,3 @@ module sram_ctrl (
   end
 
 endmodule
-
-`ifndef SYNTHESIS
-
-// KIT CELL MODELS
-module sky130_fd_sc_hd__clkbuf_8 (input logic A, output logic X);
-  assign X = A;
-endmodule
-
-module sky130_fd_sc_hd__inv_2 (input logic A, output logic Y);
-  assign Y = ~A;
-endmodule
-
-module sky130_fd_sc_hd__and3_4 (input logic A, B, C, output logic X);
-  assign X = A & B & C;
-endmodule
-
-module sky130_fd_sc_hd__and2_4 (input logic A, B, output logic X);
-  assign X = A & B;
-endmodule
-
-module sky130_fd_sc_hd__o21a_4 (input logic A1, A2, B1, output logic X);
-  assign X = (A1 | A2) & B1;
-endmodule
-
-module sky130_fd_sc_hd__and2_2 (input logic A, B, output logic X);
-  assign X = A & B;
-endmodule
-
-module sky130_fd_sc_hd__nor2_2 (input logic A, B, output logic Y);
-  assign Y = ~(A | B);
-endmodule
-
-module sky130_fd_sc_hd__dlrtn_1 (input logic D, GATE_N, RESET_B, output logic Q);
-  always_latch begin
-    if (!RESET_B) Q <= 1'b0;
-    else if (!GATE_N) Q <= D;
-  end
-endmodule
-
-module sky130_fd_sc_hd__dlrtp_1 (input logic D, GATE, RESET_B, output logic Q);
-  always_latch begin
-    if (!RESET_B) Q <= 1'b0;
-    else if (GATE) Q <= D;
-  end
-endmodule
-
-`endif

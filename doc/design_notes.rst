@@ -369,3 +369,69 @@ The 40-sample offset sets (``make yield-check``, record in ``doc/yield_check.txt
 latch raises its sensitivity to the same threshold mismatch. We have not yet found which node
 carries most of it. The wrong reads at the 10 mV check split stay inside their binomial bounds at
 every corner.
+
+Data latches opened by the latched write request
+------------------------------------------------
+
+The data latches now open only in the low phase ahead of a write (review R15). The first cut
+gated them with the latched write request. When a read follows a write, WEN falls one gate
+delay after the falling clock, but the latched request falls a latch delay later, so the
+latches opened for a moment and the zero-delay ``ctrl_sim`` bench saw DW move at 289 points.
+The request is now taken from the EN and WE pins (``nor3b_2`` of the clock, WEN and EN & WE),
+which removes the race. At tt (macro bench, extracted slices) the worst read fell from
+7.098 pJ to 6.962 pJ and the mean over the 32 reads from 5.884 pJ to 5.679 pJ, with 32 of 32
+words and the access time unchanged (1.2258 to 1.2247 ns). The worst read drops by only
+0.14 pJ because the macro bench holds D between writes. A read followed by a read saves
+0.28 pJ, since ``data_open`` and the 16 latch gates no longer switch every cycle.
+
+Sequencer netlist through write_cdl
+-----------------------------------
+
+The synthesised netlist now reaches SPICE through OpenROAD's ``write_cdl`` with the kit's CDL,
+and ``synth/netlist_to_spice.py`` only rewrites the header into the interface order with VDD
+and VSS. Old and new paths gave the same 65 ports and the same devices in the same order, and
+the tt macro run on the new netlist gave a ``macro_reads.txt`` identical to the old one.
+OpenROAD silently drops a constant ``assign`` to a port, so the converter fails on a port that
+sits on no cell.
+
+Timing checks on the clock gates in the stock flow
+--------------------------------------------------
+
+The SDC gives every gate that combines the clock with a select a setup and hold data check
+(review R12), and the flow prints the count of select pins that no check reaches (21 pins,
+0 unconstrained; 20 without the checks). Four traps were met on the way.
+
+- ``write_sdc`` drops ``set_disable_inferred_clock_gating``. From floorplan on, the inferred
+  check on the data gate came back and wanted the write request before the falling edge
+  (-2.55 ns), although it may arrive late in the low phase by design. The flow's
+  ``LAYER_PARASITICS_FILE`` hook, which runs right after each stage reads its SDC, sets the
+  disable again.
+- The hold multicycle also moved the inferred check on ``write_gate`` by a cycle (-9.84 ns).
+  Inferred gating is disabled on every gate, and each gate has data checks only.
+- Hold repair in CTS crashed with RSZ-3009 when ``precharge_gate/B1`` fell under the hold
+  margin, because its only load is dont_touch. The gate hold margin and hold uncertainty are
+  0.05 ns.
+- STA took the data latches' closing edge through WEN, 1.81 ns after CLK at the slow library,
+  although WEN rises only after the clock has already closed the gate. The WEN arc of
+  ``data_gate`` is disabled, which leaves the clock path (0.80 ns) and sets the 1.0 ns hold.
+
+An input latch that is open when its input arrives borrows time, and OpenSTA reports its D
+check at a slack of exactly zero (ORFS's ``finish__timing__setup__ws`` reads 0). The flow's
+figure leaves those zero D checks out and takes the worst of the gate checks, which carry the
+borrowed time. The output loads in the SDC were measured on the macro schematic at tt (WL
+26 fF, RWL 15 fF, PRE_B 68 fF, RPRE_B 14 fF, WEN 99 fF, DW 7 to 19 fF). The flow adds no port
+buffers (``DONT_BUFFER_PORTS``), so the routed netlist has the cells that the transistor benches
+simulate.
+
+Setup and hold time
+-------------------
+
+At ss the first cut's predecode needs about 2.2 ns (review R12), and the routed sequencer meets
+a 2.5 ns setup with 0.324 ns of slack at the slow library and 1.846 ns at the fast one. The
+data latches close about 0.8 ns after CLK at the slow library, so the hold time is 1.0 ns (hold
+slack 0.137 ns slow, 0.094 ns fast). The predecode was not made faster. The ``setup`` bench
+drives the synthesised sequencer with a real replica_sae and the macro's wordline loads, moves
+the inputs at 2.5 ns before each edge and 1.0 ns after it, and checks every unselected line
+and the wordline delay. On earlier cuts of the deck at ss it still worked with a 1.5 ns setup
+and failed at 1.0 ns (wordline 130 ps late), and worked with a 0.5 ns hold and failed at 0.2 ns
+(8 of 10 accesses right).

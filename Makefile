@@ -5,7 +5,7 @@ CTRL := build/ctrl
 # A whole-macro run holds about 2.7 GB, so the jobs are limited by memory as well as cores.
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.5))))")
 
-.PHONY: all build ctrl generated tables macro-tt yield-check test pytest signoff clean
+.PHONY: all build ctrl generated tables macro-tt yield-check yield-record test pytest signoff clean
 
 all: build macro-tt
 
@@ -66,6 +66,24 @@ yield-check: build
 	  $(PYTHON) -m gulf_sense.offset summary $(OFFSET_RUNS)/$$corner/spec/sa_offset/$${corner}_sample_* 2>&1 || status=1; \
 	  $(PYTHON) -m gulf_sense.offset yieldcheck $(OFFSET_RUNS)/$$corner/spec/sa_offset/$${corner}_sample_* 2>&1 || status=1; \
 	done; } > $(YIELD_RECORD); cat $(YIELD_RECORD); exit $$status
+
+# The model bench at every corner, then a million random word reads of the model's sense
+# amplifiers at each corner, at the column's measured split and at three offset sigmas, against
+# Phi. Offset mean and sigma are read from the yield check record. A corner whose wrong bits or
+# words lie outside the binomial bounds, or a run that fails, fails the target after the record
+# is written.
+MODEL_RUNS := build/signoff/yield_record
+MODEL_RECORD := doc/yield_record.txt
+yield-record: build
+	@mkdir -p $(MODEL_RUNS)
+	@status=0; for corner in $(YIELD_CORNERS); do \
+	  signoff sim signoff/sram16x16.toml model --corner $$corner --out $(MODEL_RUNS)/$$corner \
+	    > $(MODEL_RUNS)/$$corner.log 2>&1 || status=1; \
+	done; \
+	$(PYTHON) -m gulf_sense.model_yield record --offsets $(YIELD_RECORD) --runs $(MODEL_RUNS) \
+	  --work $(MODEL_RUNS)/reads $(YIELD_CORNERS) > $(MODEL_RECORD) || status=1; \
+	cat $(MODEL_RECORD); exit $$status
+
 
 # CI
 test: build pytest signoff

@@ -435,3 +435,48 @@ the inputs at 2.5 ns before each edge and 1.0 ns after it, and checks every unse
 and the wordline delay. On earlier cuts of the deck at ss it still worked with a 1.5 ns setup
 and failed at 1.0 ns (wordline 130 ps late), and worked with a 0.5 ns hold and failed at 0.2 ns
 (8 of 10 accesses right).
+
+Model parameters
+----------------
+
+The model bench measures its parameters on the blocks, and four of its first cuts read them
+wrong.
+
+- The detector's trip point taken from the transient (RBL where DET crosses VDD/2) came out at
+  0.19 V at tt, because RBL falls at about 15 V/ns and the detector lags it. The bench now sweeps
+  RWL in DC with the replica precharge on and reads the static trip point (0.871 V at tt).
+- A DC sweep of the replica precharge gate with RWL high never reached the trip point, because
+  the 1 um precharge device holds RBL at only 0.24 V against the two active cells. The sweep runs
+  on RWL instead.
+- Bitline and RBL slopes taken 50 to 250 mV below VDD gave a replica bitline of 27 fF, because
+  RWL coupling first lifts RBL by 40 mV while the wordline is still rising. The bench takes the
+  fastest 200 mV fall after the line's peak (17.8 fF at tt).
+- Storing the reference words with ``.ic`` on the 256 cells made the operating point at ss take
+  about 260 s of a 286 s run (dynamic gmin stepping at -40 C, with the SR latches near
+  mid-rail). The reference run now writes its two words first, which costs 20 ns of transient
+  and keeps the whole reference at about 70 s at ss.
+
+ngspice started outside signoff's own settings spent 385 s expanding the macro deck against 15 s
+inside them, so the command runs its decks from the signoff run and refuses to run without the
+``SIGNOFF_`` variables. The bitcell_ratio_swapped fault moves the model's inputs but not its
+access time (tt: bitline capacitance +12 %, CLK to WL +6.7 %, column split -7.9 %, model split
+-15 %, I_cell -0.5 %, model access time 0.0 %, transistor access time +0.1 %), because the
+replica times the read with its own cells, which the patch leaves alone. The row model_agreement
+therefore cannot catch it, and its entry stays on read_snm.
+
+Column read at sf after the extraction
+--------------------------------------
+
+The first clean-clone run with the extracted slice in the macro configuration missed the row
+column_reads at sf (1.62 V, -40 C): 2 of 3 reads right. The column bench reads 0, 1 and 0 at a
+5 ns cycle, and the 1 read right after the 0 came out as 0, with a split of 1.45 V at SAE. After
+the first read SAE falls at about 4.8 ns, and OUT (resolved low) and TAIL rise together through
+the 0.42 um access device alone, which carries about 25 uA at sf and -40 C. OUT reached only
+0.88 V by 6.0 ns and still lay 0.26 V under OUTB at 6.5 ns (1.416 V against 1.678 V). When the
+next wordline rose, BLB fell to 0.05 V, but OUTB did not fall below OUT through the access device
+before SAE, so the latch resolved the old way. On the schematic OUT had reached 1.58 V at 6.5 ns
+and the read came out right, so the extracted wiring on OUT and TAIL is what tips it. The macro
+bench, at its 10 ns cycle, reads 32 of 32 words at sf on the extraction. The case stays in the
+column bench as a listed miss in ``signoff/pending`` until the sense amplifier recovers faster
+between reads (commands: ``signoff sim signoff/sram16x16.toml column --corner sf``, with and
+without ``--schematic``, and a copy of the run deck that saves the slice's inner nodes).

@@ -15,6 +15,7 @@ FIRST_EDGE_NS = 10.0  # cycle 0 is idle, accesses start at cycle 1
 RESET_END_NS = 3.0
 INPUT_CHANGE_NS = 2.5  # inputs move this long after a rising edge, while CLK is high
 SAMPLE_BEFORE_NS = 0.2
+LEAKAGE_NS = 2.0  # end of the idle cycle, CLK low and every input still, before the first access
 RAW_NAME = "macro.raw"
 READS_NAME = "macro_reads.txt"
 
@@ -173,7 +174,7 @@ def _held(time, q, start, stop, word, vdd):
 
 
 def figures(plot, cycles=None):
-    """words_ok, t_access_ns, split_mv and e_read_pj from one run of the macro bench."""
+    """words_ok, t_access_ns, split_mv, e_read_pj, e_write_pj and leakage_ua of one run."""
     cycles = pattern() if cycles is None else cycles
     time, vdd, edges = _clock(plot)
     sae = plot["v(xdut.sae)"]
@@ -189,16 +190,28 @@ def figures(plot, cycles=None):
     access_edges = edges[1:]
     sae_rises = crossings(time, sae, vdd / 2, rising=True)
 
+    def energy(start, stop):
+        window = (time >= start) & (time <= stop)
+        return -np.trapezoid(vdd * supply_current[window], time[window])
+
+    # LEAKAGE
+    quiet = (time >= access_edges[0] - (LEAKAGE_NS + EDGE_NS) * 1e-9) & (time <= access_edges[0] - EDGE_NS * 1e-9)
+    if quiet.sum() < 2:
+        raise BenchError("no samples in the idle window before the first access")
+    leakage = energy(time[quiet][0], time[quiet][-1]) / vdd / (time[quiet][-1] - time[quiet][0])
+
     words_ok = 0
     access = []
     splits = []
     energies = []
+    write_energies = []
     records = []
     previous_q = None
     for index, (operation, word, expected) in enumerate(cycles):
         start = access_edges[index]
         stop = start + PERIOD_NS * 1e-9
         if operation != "read":
+            write_energies.append(energy(start, stop))
             continue
         sample = stop - SAMPLE_BEFORE_NS * 1e-9
         read = _word_at(time, q, sample, vdd)
@@ -223,8 +236,7 @@ def figures(plot, cycles=None):
         split = _least_split(plot, time, fired[0]) if len(fired) else 0.0
         splits.append(split)
 
-        window = (time >= start) & (time <= stop)
-        energies.append(-np.trapezoid(vdd * supply_current[window], time[window]))
+        energies.append(energy(start, stop))
         records.append((index, word, expected, read, ok, latest, split, energies[-1]))
         previous_q = read if read is not None else previous_q
 
@@ -235,6 +247,8 @@ def figures(plot, cycles=None):
         "t_access_ns": max(access) * 1e9,
         "split_mv": min(splits) * 1e3,
         "e_read_pj": max(energies) * 1e12,
+        "e_write_pj": max(write_energies) * 1e12,
+        "leakage_ua": leakage * 1e6,
     }, records
 
 
@@ -316,6 +330,8 @@ def post(folder):
     print(f"t_access_ns = {values['t_access_ns']:.4f}")
     print(f"split_mv = {values['split_mv']:.2f}")
     print(f"e_read_pj = {values['e_read_pj']:.4f}")
+    print(f"e_write_pj = {values['e_write_pj']:.4f}")
+    print(f"leakage_ua = {values['leakage_ua']:.4f}")
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ STEP = 20e-12
 
 
 def ideal_run(access=None, split=None, current=None, flip_during_write=None, wrong_read=None,
-              extra_ns=0.0):
+              extra_ns=0.0, idle_current=2e-6):
     """A macro that behaves as specified, with chosen slow bits, small splits and hungry cycles."""
     access = access or {}
     split = split or {}
@@ -25,10 +25,11 @@ def ideal_run(access=None, split=None, current=None, flip_during_write=None, wro
     sae = np.zeros_like(time)
     bitline = np.full((16, len(time)), VDD)
     bitline_bar = np.full((16, len(time)), VDD)
-    supply = np.zeros_like(time)
+    supply = np.full_like(time, -idle_current)
     for index, (operation, word, value) in enumerate(cycles):
         edge = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 1)) * 1e-9
         if operation != "read":
+            supply[(time >= edge) & (time < edge + 10e-9)] = -current.get(index, 50e-6)
             continue
         if wrong_read == index:
             value ^= 0x0100
@@ -96,6 +97,28 @@ def test_ideal_macro(tmp_path):
     assert values["t_access_ns"] == pytest.approx(1.8, abs=0.03)
     assert values["split_mv"] == pytest.approx(200, abs=1)
     assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["e_write_pj"] == pytest.approx(50e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["leakage_ua"] == pytest.approx(2.0, rel=0.01)
+
+
+def first_write():
+    return next(i for i, c in enumerate(macro.pattern()) if c[0] == "write")
+
+
+def last_write():
+    return max(i for i, c in enumerate(macro.pattern()) if c[0] == "write")
+
+
+@pytest.mark.parametrize("which", [first_write, last_write])
+def test_worst_write_found_wherever_it_is(tmp_path, which):
+    values = run_figures(tmp_path, current={which(): 400e-6})
+    assert values["e_write_pj"] == pytest.approx(400e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+
+
+def test_leakage_is_taken_before_the_first_access(tmp_path):
+    values = run_figures(tmp_path, idle_current=7e-6)
+    assert values["leakage_ua"] == pytest.approx(7.0, rel=0.01)
 
 
 @pytest.mark.parametrize("which", [first_read, last_read])

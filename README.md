@@ -113,29 +113,33 @@ layout/plot.py`.
 | Q[15:0] | out | read data; changes only in a read, holds across writes and idle cycles, unknown until the first read |
 | VDD, VSS | supply | n-wells on VDD, substrate on VSS |
 
-A, WE, EN and D pass through latches that are transparent while CLK is low, so they must be set
-up before the rising edge and held until the sequencer's clock buffer has risen.
+A, WE, EN and D pass through latches that are transparent while CLK is low. They must be set up
+2.5 ns before the rising edge of CLK and held 1.0 ns after it (see the datasheet).
 
 ## Building and testing
 
-The project needs ngspice, Yosys (with its built-in `read_slang`), Icarus Verilog, Magic, netgen,
-KLayout, the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and
-gdstk, and `signoff`, the project's sign-off tool. `signoff` judges the benches against the specification's limits. Only a
+The project needs ngspice, Yosys (with its built-in `read_slang`), Icarus Verilog, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, netgen, KLayout, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, and `signoff`, the
+project's sign-off tool. `signoff` judges the benches against the specification's limits. Only a
 run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds from source (sequencer synthesis to kit-cell SPICE, typed-out netlists) and runs the macro bench at tt, printing its figures |
+| `make` | builds from source (sequencer synthesis, its CDL from OpenROAD's `write_cdl` turned into SPICE, typed-out netlists, the col_slice4 GDS) and runs the macro bench at tt, printing its figures |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `signoff run signoff/col_slice4.toml` | DRC, LVS and extraction of the drawn slices, their systematic offset, and the layout fault |
 | `make tables` | rebuilds the gm/ID, delay and threshold-mismatch tables in `gulf_sense/tables/` |
-| `make yield-check` | the 40-sample offset set at tt with the reduced-split read count against the yield prediction |
+| `make yield-check` | the 40-sample offset set on the extracted slices at every corner, with the reduced-split read count against the yield prediction; writes `doc/yield_check.txt` |
+| `make yield-record` | the model bench at every corner, then a million random word reads of the model at the measured split and at three offset sigmas against Phi; writes `doc/yield_record.txt` |
+| `signoff sim signoff/sram16x16.toml ctrl_sim` | the sequencer's self-checking Icarus bench around the model, with the reset test |
+| `signoff sim signoff/sram16x16.toml ctrl_flow` | the stock OpenROAD flow on the sequencer (`flow/run.sh`), with its slacks at the slow and fast libraries |
 
 `.ci/run` installs from Debian the tools that are missing and Debian serves (make, ngspice, Icarus
 Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machine image
-provides one (signoff, Magic, the SKY130 PDK, a Yosys with read_slang), installs the Python
-packages (with gdstk) and calls `make test`.
+provides one (signoff, Magic, OpenROAD and its flow scripts, the SKY130 PDK, a Yosys with
+read_slang), installs the Python packages (with gdstk) and calls `make test`.
 
 ## Layout of the repository
 
@@ -143,10 +147,13 @@ packages (with gdstk) and calls `make test`.
 |---|---|
 | `spice/` | one block a file, hand-written SPICE; `array16x16.spice` and `sram16x16.spice` are typed out by the scripts beside them |
 | `rtl/` | `sram_ctrl.sv`, the sequencer |
+| `model/` | real-number SystemVerilog model of the macro, its bench and its yield loop |
+| `sim/` | the sequencer's self-checking Icarus bench and its runner |
+| `flow/` | OpenROAD-flow-scripts configuration, SDC, hooks and run script for the sequencer |
 | `layout/` | gdstk script of col_slice4 and the script that draws its picture |
-| `synth/` | Yosys script and the netlist-to-SPICE writer for the sequencer |
+| `synth/` | Yosys script, the OpenROAD CDL script and the CDL-to-SPICE header rewrite for the sequencer |
 | `benches/` | ngspice decks; `macro_io.sp` is written by `python3 -m gulf_sense.macro stimulus` |
-| `gulf_sense/` | sizing tables, raw-file reader, figures of the macro, offset, yield and SNM benches |
+| `gulf_sense/` | sizing tables, raw-file reader, figures of the benches, the model bench and yield record, the datasheet's plots |
 | `signoff/` | sign-off configuration, the specification's locked limits, the pending list |
-| `doc/` | design review table, design notes |
+| `doc/` | datasheet, design review table, design notes, the yield records |
 | `tests/` | pytest tests of the Python code |

@@ -15,7 +15,6 @@ FIRST_EDGE_NS = 10.0  # cycle 0 is idle, accesses start at cycle 1
 RESET_END_NS = 3.0
 INPUT_CHANGE_NS = 2.5  # inputs move this long after a rising edge, while CLK is high
 SAMPLE_BEFORE_NS = 0.2
-LEAKAGE_NS = 2.0  # end of the idle cycle, CLK low and every input still, before the first access
 RAW_NAME = "macro.raw"
 READS_NAME = "macro_reads.txt"
 
@@ -174,7 +173,7 @@ def _held(time, q, start, stop, word, vdd):
 
 
 def figures(plot, cycles=None):
-    """words_ok, t_access_ns, split_mv, e_read_pj, e_write_pj and leakage_ua of one run."""
+    """words_ok, t_access_ns, split_mv, e_read_pj and e_write_pj of one run."""
     cycles = pattern() if cycles is None else cycles
     time, vdd, edges = _clock(plot)
     sae = plot["v(xdut.sae)"]
@@ -193,12 +192,6 @@ def figures(plot, cycles=None):
     def energy(start, stop):
         window = (time >= start) & (time <= stop)
         return -np.trapezoid(vdd * supply_current[window], time[window])
-
-    # LEAKAGE
-    quiet = (time >= access_edges[0] - (LEAKAGE_NS + EDGE_NS) * 1e-9) & (time <= access_edges[0] - EDGE_NS * 1e-9)
-    if quiet.sum() < 2:
-        raise BenchError("no samples in the idle window before the first access")
-    leakage = energy(time[quiet][0], time[quiet][-1]) / vdd / (time[quiet][-1] - time[quiet][0])
 
     words_ok = 0
     access = []
@@ -248,7 +241,6 @@ def figures(plot, cycles=None):
         "split_mv": min(splits) * 1e3,
         "e_read_pj": max(energies) * 1e12,
         "e_write_pj": max(write_energies) * 1e12,
-        "leakage_ua": leakage * 1e6,
     }, records
 
 
@@ -331,7 +323,6 @@ def post(folder):
     print(f"split_mv = {values['split_mv']:.2f}")
     print(f"e_read_pj = {values['e_read_pj']:.4f}")
     print(f"e_write_pj = {values['e_write_pj']:.4f}")
-    print(f"leakage_ua = {values['leakage_ua']:.4f}")
 
 
 def main(argv=None):

@@ -98,7 +98,6 @@ def test_ideal_macro(tmp_path):
     assert values["split_mv"] == pytest.approx(200, abs=1)
     assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
     assert values["e_write_pj"] == pytest.approx(50e-6 * VDD * 10e-9 * 1e12, rel=0.01)
-    assert values["leakage_ua"] == pytest.approx(2.0, rel=0.01)
 
 
 def first_write():
@@ -114,11 +113,6 @@ def test_worst_write_found_wherever_it_is(tmp_path, which):
     values = run_figures(tmp_path, current={which(): 400e-6})
     assert values["e_write_pj"] == pytest.approx(400e-6 * VDD * 10e-9 * 1e12, rel=0.01)
     assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
-
-
-def test_leakage_is_taken_before_the_first_access(tmp_path):
-    values = run_figures(tmp_path, idle_current=7e-6)
-    assert values["leakage_ua"] == pytest.approx(7.0, rel=0.01)
 
 
 @pytest.mark.parametrize("which", [first_read, last_read])

@@ -1,0 +1,375 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit synchronous single-port SRAM macro on SKY130 for the L0
+scratchpad of a small processor core. It runs from one supply of 1.62 to 1.98 V between -40 and
+85 C on the 1.8 V devices. The 6T bitcells are read through footswitched, PMOS-accessed
+voltage-latched sense amplifiers (FSPA-VLSA), fired by a replica column that also ends the
+wordline pulse. A sequencer synthesised to sky130_fd_sc_hd latches the inputs, predecodes the row
+and times precharge, wordline and write.
+
+Unless a figure says otherwise, it comes from the clean-clone ``.ci/run`` of commit ca3397f
+(``signoff run signoff/sram16x16.toml``), in which col_slice4 is simulated from its Magic
+extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
+schematics with estimated wire loads. Figures marked "model" come from the real-number model,
+and figures marked "flow" from the stock OpenROAD flow on the sequencer.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - a rising edge starts an access
+   * - RST_N
+     - in
+     - low: every sequencer output idle (WL, RWL and WEN low, DW 0, precharge on)
+   * - EN
+     - in
+     - access in this cycle; otherwise the macro idles and Q holds
+   * - WE
+     - in
+     - 1 write, 0 read
+   * - A[3:0]
+     - in
+     - word address
+   * - D[15:0]
+     - in
+     - write data
+   * - Q[15:0]
+     - out
+     - read data; changes only in a read, holds across writes and idle cycles, unknown until the
+       first read
+   * - VDD, VSS
+     - supply
+     - n-wells on VDD, substrate on VSS
+
+Operation
+---------
+
+A, WE, EN and D pass through latches that are transparent while CLK is low and close at its
+rising edge. In a read, precharge releases, the addressed wordline and the replica wordline rise,
+and the replica column fires SAE once its bitline has fallen past the detector's trip point.
+SAE latches all sixteen sense amplifiers, ends the wordlines through DONE, and sets the output SR
+latches, which drive Q until the next read. Precharge returns after the falling edge of CLK. In a
+write the wordline and WEN rise together, and the write drivers pull one bitline of each column
+low from the latched data. The data latches open only in the low phase ahead of a write, so DW
+and the write drivers stay still in reads and idle cycles.
+
+.. image:: img/read_ss.png
+   :width: 480
+
+A read at ss (word 1, cycle 50 of the macro bench, from the run above): PRE_B rises 0.44 ns after
+CLK, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles
+at 1.97 ns. DONE (0.94 ns) ends the wordline at 1.37 ns. The plot is made by ``python3 -m
+gulf_sense.plots read FOLDER doc/img/read_ss.png --cycle 50`` on that run's macro folder.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Setup of A, WE, EN and D before CLK rises
+     - 2.5 ns
+     - flow: 0.324 ns of slack at the slow library; transistors: ``setup`` bench at every corner
+   * - Hold of A, WE, EN and D after CLK rises
+     - 1.0 ns
+     - flow: 0.137 ns of slack at the slow library, 0.094 ns at the fast one; transistors: ``setup`` bench
+   * - Access time, CLK to the last Q
+     - 1.99 ns worst (ss), 1.22 ns at tt
+     - extracted col_slice4
+   * - Cycle time, CLK high and low
+     - 10 ns, 5 ns each
+     - the clock of the macro bench at every corner
+   * - Output load of the benches
+     - sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF a Q
+     -
+
+The cycle time is the only one at which the whole macro runs in CI. The column bench reads at a
+5 ns cycle (2.5 ns high and low). At sf it reads a 1 that follows a 0 as 0 on the extracted slice,
+because the sense amplifier's latch nodes have not returned to the bitline level when the next
+wordline rises (design notes, "Column read at sf after the extraction"), so 5 ns is not a valid
+cycle time.
+
+The setup bench drives the synthesised sequencer with a real replica column and the macro's
+wordline loads, moves the inputs 2.5 ns before each edge and 1.0 ns after it, and checks every
+unselected wordline, RWL and WEN (worst 0.47 % of VDD at ff and fs, limit 10 %) and the delay of
+the selected wordline against a settled read (within 1 ps, limit 25 ps).
+
+Specification
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Corner
+     - Source
+   * - Read access time, CLK to the last Q
+     - 4.5 ns or less (stretch 3.0 ns)
+     - 1.986 ns
+     - ss
+     - extracted col_slice4
+   * - Bitline split at SAE, least column
+     - 90 mV or more
+     - 1066 mV
+     - fs
+     - extracted col_slice4
+   * - Sense-amplifier offset sigma, 40 samples, no trim
+     - 12 mV or less (stretch 8 mV)
+     - 8.51 mV (stretch missed)
+     - ss
+     - extracted col_slice4
+   * - Bitcell read static noise margin, no mismatch, -40 and 85 C
+     - 120 mV or more
+     - 311 mV
+     - sf, 85 C
+     - schematic (the bitcell is not drawn)
+   * - Checkerboard and inverse patterns, words right with Q held
+     - 32 of 32 at every corner
+     - 32
+     - every corner
+     - extracted col_slice4
+   * - Read energy per word, tt, 1.8 V, 27 C
+     - 8 pJ or less
+     - 6.96 pJ
+     - tt
+     - extracted col_slice4
+   * - Model access time against transistors
+     - 15 % or less
+     - 3.02 %
+     - fs
+     - model against extracted col_slice4
+   * - Sequencer bench failures and unknown outputs after reset
+     - 0
+     - 0 (12,000 accesses)
+     - logic
+     - Icarus, RTL on the kit's functional cell models
+   * - Sequencer setup slack, slow and fast libraries, 5 % derate
+     - 0 ns or more
+     - 0.324 ns
+     - slow
+     - flow
+   * - Sequencer hold slack
+     - 0 ns or more
+     - 0.094 ns
+     - fast
+     - flow
+   * - Sequencer routing violations
+     - 0
+     - 0
+     -
+     - flow
+
+The project's own rows (the table of ``signoff run``) add the offset mean (worst -1.23 mV at ss,
+within 5 mV), the largest systematic offset of the four drawn slices (2.25 mV at ss, within
+3 mV), the bitcell write through the write driver (0.455 ns from WL to flip at sf, -40 C, within
+1 ns), the slice's current in a held write (0.93 uA at ff, within 1.5 uA), the power-up read,
+the write with CLK held high for 10 us, the column bench, the setup bench, the latch noise and
+the count of unconstrained clock-gate pins in the flow (0). Every row is met except the column
+bench's reads at sf, listed in ``signoff/pending``, and the stretch row on offset sigma.
+
+Corners
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Supply, temperature
+     - 1.80 V, 27 C
+     - 1.62 V, -40 C
+     - 1.98 V, 85 C
+     - 1.62 V, -40 C
+     - 1.62 V, 85 C
+   * - Access time (ns)
+     - 1.225
+     - 1.986
+     - 0.908
+     - 1.760
+     - 1.500
+   * - Model access time (ns)
+     - 1.188
+     - 1.960
+     - 0.880
+     - 1.726
+     - 1.450
+   * - Least split at SAE, macro (mV)
+     - 1543
+     - 1463
+     - 1671
+     - 1612
+     - 1066
+   * - Offset sigma, slice 0, 40 samples (mV)
+     - 7.89
+     - 8.51
+     - 7.74
+     - 8.47
+     - 8.00
+   * - Offset mean, slice 0, 40 samples (mV)
+     - 0.03
+     - -1.23
+     - 0.05
+     - 0.41
+     - -0.06
+   * - Read energy, worst read (pJ)
+     - 6.96
+     - 5.46
+     - 8.90
+     - 5.32
+     - 5.76
+   * - Write energy, worst write (pJ)
+     - 4.76
+     - 3.59
+     - 6.55
+     - 3.54
+     - 3.99
+   * - Standby current (uA)
+     - 0.012
+     - 0.004
+     - 3.18
+     - 0.005
+     - 1.75
+   * - Words right
+     - 32
+     - 32
+     - 32
+     - 32
+     - 32
+
+Read and write energy are the charge drawn from the macro's own supply over one 10 ns cycle
+times VDD, worst of the 32 reads and 32 writes of the macro bench, from ``python3 -m
+gulf_sense.macro post`` on the macro folders of the run above. The read energy row of the
+specification holds at tt only; at ff (1.98 V, 85 C) a read draws 8.90 pJ. The standby current
+is taken by the ``leakage`` bench (``signoff sim signoff/sram16x16.toml leakage --corner
+tt,ss,ff,sf,fs``, commit 8994071, extracted col_slice4): the macro after reset with CLK, EN and
+every input low, averaged from 40 to 60 ns, with every node still from 20 ns on.
+
+Offset and yield
+----------------
+
+.. image:: img/offset_tt.png
+   :width: 420
+
+The sense-amplifier offset is intrinsic, with no trim. Over all four slices of the 40-sample set
+(160 amplifiers, ``make yield-check``, record in ``doc/yield_check.txt``) the mean is -0.24 to
+-2.04 mV and the sigma 7.40 to 7.96 mV, against 6.24 to 6.37 mV on the schematic. A bit reads
+wrong with probability Phi(-(split - |mean|) / sigma), so at the least split of 990 mV (column
+bench at fs) a bit lies over 120 sigma from failing, and at the specification's 90 mV over 11 sigma.
+The word yield is the sixteenth power of the bit yield. At a reduced split of 10 mV the 320
+reads of each corner's set fail 27 to 37 times against 28 to 36 predicted, inside the 99.7 %
+binomial bounds at every corner.
+
+``make yield-record`` runs a million random word reads of the model at each corner (record in
+``doc/yield_record.txt``). No read failed at the measured split, and at three sigma (22 to 24 mV)
+the wrong bits and words lie inside their binomial bounds, with a word yield of 0.972 to 0.978.
+The histogram above is made by ``python3 -m gulf_sense.plots histogram`` on the tt folders of
+the yield check.
+
+The latch's input-referred noise is an estimate from two ``.noise`` analyses of one sense
+amplifier on the extracted slice (``sa_noise`` bench): the kT/C noise held on OUT and OUTB when
+the access devices turn off, plus the noise that arrives during regeneration from the metastable
+point. It is 0.82 to 1.15 mV (worst ff). ngspice has no periodic noise analysis and its devices
+are silent in transient, so no noise is in the other figures.
+
+Bitcell
+-------
+
+.. image:: img/butterfly_sf_85c.png
+   :width: 360
+
+The read butterfly of the bitcell with both bitlines at VDD and the wordline on, at sf and 85 C,
+the worst of the ten corner and temperature pairs (311 mV; 449 mV at best). It is made by
+``python3 -m gulf_sense.plots butterfly`` on the ``snm`` bench's raw file (``signoff sim
+signoff/sram16x16.toml snm --corner sf``, commit ca3397f).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Source
+   * - col_slice4, four of them
+     - 2,603 (650.73 each, 16.25 x 40.05 um)
+     - drawn, signoff's ``col_slice4.area_um2``
+   * - Array, 16 x 16 cells at 3.5 x 2.5 um
+     - 2,240
+     - estimate (the bitcell is not drawn)
+   * - Replica column, 16 cells
+     - 140 and its detector and drivers
+     - estimate
+   * - Sequencer
+     - 2,720 (die, 52.15 um square; 797 of cells)
+     - flow, 30 % utilisation
+   * - Total
+     - about 7,700
+     - sum of the above
+
+.. image:: img/col_slice4.png
+   :width: 200
+
+The four slices of col_slice4 are drawn by ``layout/col_slice4.py`` at a 3.5 um column pitch and
+pass DRC (KLayout and Magic), LVS (172 devices, 21 ports) and extraction (132.6 fF of wiring).
+Without mismatch the largest offset of the four extracted slices is 2.25 mV at ss.
+
+Model
+-----
+
+``model/sram16x16_rn.sv`` is a real-number model of the macro for Icarus Verilog. It runs the RTL
+sequencer on the kit's functional cell models around equations for the array, the replica column
+and the sense amplifiers:
+
+    t_access = t_clk_rwl + C_RBL (VDD - V_trip) / (k I_cell) + t_driver + tau ln(dV_out / |dV - V_os|) + t_q
+
+with the split dV = I_cell t / C_BL from the wordline's rise, the latch term zero once
+|dV - V_os| exceeds dV_out, and a Gaussian offset V_os for each amplifier from a fixed seed. The
+model bench measures every parameter on its own block at the corner (the sequencer netlist with
+the wordline loads, the column bench, a DC sweep of the replica detector, the extracted slice at
+four splits) and compares the model with a transistor run of the whole macro. The model is 20 to
+45 ps early at every corner, within 3.02 %.
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - bitcell_ratio_swapped
+     - pull-down and access widths of the bitcell swapped
+     - read_snm (62 mV at ff, 85 C)
+   * - write_stack_minimum
+     - write driver stacks at 0.42 um in the schematic and the layout
+     - write_flip (the cell never flips at the slow-NMOS corners)
+   * - asymmetric_latch_wire
+     - about 0.8 fF more on OUT of one drawn slice
+     - offset_systematic in ``signoff/col_slice4.toml`` (about 15 mV)
+   * - wordline_ignores_done
+     - the wordline gates take a constant 1 in place of the inverted DONE
+     - ctrl_bench_failures (12,050 failed checks)
+
+Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project.
+The bitcell fault moves the model's inputs (bitline capacitance +12 %, CLK to wordline +6.7 %,
+split -7.9 % at tt) but not the access time, because the replica times the read with its own
+cells.

@@ -109,8 +109,9 @@ Second review
        data can reach the open cell.
      - high
      - The D latches open only after WEN has fallen (their enable is the inverse of CLK or WEN).
-     - ``macro`` bench writes at every corner. The routed timing check of DW against WL and
-       WEN belongs to the sequencer's flow, which is not built yet (listed as pending).
+     - ``macro`` bench writes at every corner, ``ctrl_sim`` (DW moves only in the low phase
+       ahead of a write) and the ``setup`` bench (DW0 and DW15 hold while WEN is high). A timing
+       check of DW against WL and WEN on the routed netlist is not built (listed as pending).
    * - S4
      - No run counts wrong reads at a reduced split, so a halved offset would pass unseen.
      - medium
@@ -151,22 +152,25 @@ block.
      - high
      - The quad must be drawn in two rows with TAIL in the middle of each, with the outputs
        routed as mirror images. The macro configuration bounds the mean offset of the 40-sample set.
-     - Row offset_mean (schematic, -0.31 mV at tt). The slice's own row on the largest
-       systematic offset of the drawn quad is open, because the layout is not clean yet.
+     - Row offset_mean (extracted, worst -1.23 mV at ss) and row offset_systematic in
+       ``signoff/col_slice4.toml`` (2.25 mV at ss), with the asymmetric_latch_wire fault.
    * - R12
      - The 1.3 ns setup fails at ss, and no timing check covers the wordline, RWL and replica
        precharge gates.
      - high
      - Gating checks on every clock gate in the SDC, and a setup time that the sequencer meets
        at ss, shown by a transistor bench.
-     - Open: the sequencer's flow and its setup bench are not built yet.
+     - ``ctrl_flow``: 21 gate pins, 0 unconstrained, setup slack 0.324 ns, hold 0.094 ns.
+       The datasheet's setup is 2.5 ns and its hold 1.0 ns, held by the ``setup`` bench at every
+       corner (rows setup_glitch, setup_wordline_late, setup_accesses).
    * - R13
      - CI grows to about 41 minutes with every planned part.
      - medium
      - The offset bisection takes 8 steps (0.5 mV resolution), and the circuit faults aim at
        short benches.
      - One offset run at tt took 13.9 s against 18 s before (``signoff sim`` without
-       mismatch). CI time is recorded in the design notes.
+       mismatch). The clean-clone ``.ci/run`` of commit ca3397f took about 37 minutes on
+       8 cores.
    * - R14
      - With SAE low in a write, OUT or OUTB sits near 0.8 V and the skewed sensing inverter
        conducts, about 8 uA a column at tt.
@@ -180,4 +184,5 @@ block.
        costs about 0.5 pJ in reads.
      - low
      - Open the data latches only for a write.
-     - Open: belongs to the sequencer work, not done yet.
+     - ``ctrl_sim`` checks that DW moves only ahead of a write. Macro bench at tt on the
+       extracted slices: worst read 7.098 to 6.962 pJ, mean read 5.884 to 5.679 pJ.

@@ -169,7 +169,7 @@ block.
      - The offset bisection takes 8 steps (0.5 mV resolution), and the circuit faults aim at
        short benches.
      - One offset run at tt took 13.9 s against 18 s before (``signoff sim`` without
-       mismatch). The clean-clone ``.ci/run`` of commit ca3397f took about 37 minutes on
+       mismatch). The clean-clone ``.ci/run`` of commit ca3397f took 34 minutes on
        8 cores.
    * - R14
      - With SAE low in a write, OUT or OUTB sits near 0.8 V and the skewed sensing inverter

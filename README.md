@@ -29,43 +29,69 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-Figures are from the transistor-level schematic (estimated wire loads, junction areas on every
-device) in ngspice, through the project's sign-off tool `signoff`. col_slice4 is drawn and
-extracted in its own configuration (see Layout below), but the macro's benches do not simulate
-the extraction yet, and the real-number model is not built yet.
-
-All figures below come from one clean-clone `.ci/run` of commit c3ec140 (`signoff run` on each
-configuration), on the schematic unless marked. The worst corner is named.
+The figures below come from the clean-clone `.ci/run` of commit ca3397f (`signoff run` on each
+configuration, 34 minutes on 8 cores). col_slice4 is simulated from its Magic extraction
+(capacitance only), while the bitcell array, replica_sae and the synthesised sequencer are
+schematics with estimated wire loads, junction areas on every device and the array's wires at
+the drawn 3.5 um column pitch. The worst corner is named. The [datasheet](doc/datasheet.rst)
+gives every row, the timing, the per-corner figures, energy, standby current and area.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.64 ns (tt 1.04 ns) | ss | schematic |
-| bitline split at SAE, least column | 90 mV or more | 1017 mV | fs | schematic |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.37 mV | sf | schematic |
-| offset mean, 40 samples | own row, within 5 mV | -0.94 mV | ss | schematic |
-| largest offset of the four slices, no mismatch | own row, 3 mV | 2.25 mV | ss | extracted |
-| read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
-| checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | schematic |
-| read energy per word | 8 pJ or less | 6.15 pJ | tt (only) | schematic |
-| model access time against transistors | 15 % or less | not built | | model |
-| one column, split at SAE | own row, 90 mV | 927 mV | fs | schematic |
-| first read after a VDD ramp with reset ends | yes | yes | tt | schematic |
-| write with CLK held high 10 us: SAE peak, Q held | own row | 0.63 mV, held | ff | schematic |
-| bitcell write through the write driver, WL to flip | own row, 1 ns | 0.37 ns | ss, -40 C | schematic |
-| slice supply current in a held write | own row, 1.5 uA | 0.54 uA | ff | schematic |
-| latch input-referred noise (estimate) | own row, 2 mV | 1.33 mV | ff | schematic |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.99 ns (tt 1.22 ns) | ss | extracted slices |
+| bitline split at SAE, least column | 90 mV or more | 1066 mV | fs | extracted slices |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 8.51 mV, stretch missed | ss | extracted slices |
+| bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
+| checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted slices |
+| read energy per word | 8 pJ or less at tt | 6.96 pJ | tt | extracted slices |
+| model access time against transistors | 15 % or less | 3.02 % | fs | model against extracted slices |
+| sequencer bench failures, reset test | 0 | 0 of 12,000 accesses | | Icarus |
+| sequencer setup and hold slack, 5 % derate | 0 ns or more | 0.324 ns, 0.094 ns | slow, fast | OpenROAD flow |
+| sequencer routing violations | 0 | 0 | | OpenROAD flow |
 
-The offset mean over all 160 amplifiers of the tt set is -0.52 mV, with sigma 6.77 mV, so at
-the limits of the specification (90 mV split, 12 mV sigma) a bit is 7.5 sigma from failing and at
-the measured figures far more (the two steps of `make yield-check`, run on the 40-sample tt set,
-schematic, which also counted 22 wrong reads at the 10 mV split against 22.5 predicted).
+Every own row of `signoff/sram16x16.toml` is met except one. The column bench, which reads at a
+5 ns cycle, reads the 1 that follows a 0 wrong at sf on the extracted slice, because the sense
+amplifier's latch nodes have not yet returned to the bitline level. It is listed in
+`signoff/pending`, and the datasheet's cycle time is the 10 ns at which the macro bench runs.
+
+Extracted against schematic, each at every corner. The extracted figures are from the run above.
+The schematic ones are from `signoff sim signoff/sram16x16.toml macro sa_offset column
+--schematic` on commit 5bdf3d2, before the data latches were changed to open only for writes
+(that change moved the tt read energy from 7.10 to 6.96 pJ and the access time by 1 ps on the
+extraction). Offset figures are of slice 0 over the 40-sample set.
+
+| figure | source | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| access time (ns) | schematic | 1.052 | 1.676 | 0.788 | 1.472 | 1.304 |
+| access time (ns) | extracted | 1.225 | 1.986 | 0.908 | 1.760 | 1.500 |
+| least split at SAE, macro (mV) | schematic | 1447 | 1367 | 1582 | 1575 | 1027 |
+| least split at SAE, macro (mV) | extracted | 1543 | 1463 | 1671 | 1612 | 1066 |
+| least split at SAE, column (mV) | schematic | 1299 | 1145 | 1451 | 1419 | 945 |
+| least split at SAE, column (mV) | extracted | 1434 | 1190 | 1574 | 1453 | 990 |
+| offset sigma (mV) | schematic | 6.28 | 6.33 | 6.30 | 6.37 | 6.34 |
+| offset sigma (mV) | extracted | 7.89 | 8.51 | 7.74 | 8.47 | 8.00 |
+| offset mean (mV) | schematic | -0.29 | -0.94 | -0.23 | -0.41 | -0.31 |
+| offset mean (mV) | extracted | 0.03 | -1.23 | 0.05 | 0.41 | -0.06 |
+| read energy (pJ) | schematic | 6.28 | | | | |
+| read energy (pJ) | extracted | 6.96 | | | | |
+
+The extraction slows the read by 17 to 19 %: SAE fires later because of the SAE strap, and SAE
+to the last Q grows because the latch, the SR stage and the Q driver carry their wiring. The later
+SAE also leaves a larger split. The offset sigma rises by about a quarter on the extraction with
+the same seeds and device sizes (design notes, "Extracted slices in the macro").
+
+The offset mean over all 160 amplifiers of each corner's set is -0.24 to -2.04 mV, with sigma
+7.40 to 7.96 mV (`make yield-check`, record in `doc/yield_check.txt`, extracted slices). At the
+least split of 990 mV a bit lies over 120 sigma from failing, and at the specification's 90 mV
+over 11 sigma. At a reduced split of 10 mV each corner's set counted 27 to 37 wrong reads of 320,
+inside the binomial bounds of the prediction. The model's million-word record
+(`make yield-record`, `doc/yield_record.txt`) saw no wrong read at the measured split.
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
-off, plus the noise that arrives during regeneration from the metastable point. It is 1.19 mV at
-tt and 1.33 mV at ff, the worst corner (schematic). ngspice has no periodic noise analysis and
-its devices are silent in transient, so this is an estimate, and no noise is in the other
-figures. Rows still open are listed in `signoff/pending`.
+off, plus the noise that arrives during regeneration from the metastable point. It is 0.82 to
+1.15 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
+devices are silent in transient, so this is an estimate, and no noise is in the other figures.
 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
 writing each word's inverse straight after its read, then reads all words back in order. A word
@@ -73,15 +99,27 @@ counts only if it reads right and Q holds through the write that follows. Inputs
 sky130_fd_sc_hd__buf_2 drivers with 100 ps edges, and each Q drives a sky130_fd_sc_hd__dfxtp_1
 D pin and 10 fF.
 
-![One read at tt](doc/img/read_tt.png)
+![One read at ss](doc/img/read_ss.png)
 
-One read at tt in the previous revision, before the sensing header was added (cycle 50 of the
-macro bench, word 1, from `signoff sim signoff/sram16x16.toml
-macro --corner tt`, schematic). PRE_B rises 0.25 ns after the CLK pin, the wordline at 0.36 ns,
-SAE at 0.64 ns with a least split of 1.41 V, and the last Q settles at 1.00 ns. DONE (0.57 ns)
-ends the wordline at 0.85 ns. SAE stays high until precharge returns after the falling edge, and
-falls at 5.74 ns. `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these times for
-any access of a run.
+One read at ss (cycle 50 of the macro bench, word 1, from the run above). PRE_B rises 0.44 ns
+after the CLK pin, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the
+last Q settles at 1.97 ns. DONE (0.94 ns) ends the wordline at 1.37 ns. `python3 -m
+gulf_sense.macro events FOLDER --cycle N` prints these times for any access of a run.
+
+## Real-number model
+
+`model/sram16x16_rn.sv` runs the RTL sequencer on the kit's functional cell models around
+equations for the array, the replica column and the sense amplifiers. Its access time is
+t_clk_rwl + C_RBL (VDD - V_trip) / (k I_cell) + t_driver + tau ln(dV_out / |dV - V_os|) + t_q, with
+the split dV = I_cell t / C_BL and a Gaussian offset for each amplifier from a fixed seed. The
+`model` bench measures every parameter on its own block at the corner and compares the model with
+a transistor run of the whole macro that writes two words and reads them back.
+
+| corner | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| model access time (ns) | 1.188 | 1.960 | 0.880 | 1.726 | 1.450 |
+| transistor access time (ns) | 1.223 | 1.980 | 0.905 | 1.754 | 1.495 |
+| difference | 2.88 % | 0.99 % | 2.80 % | 1.59 % | 3.02 % |
 
 ## Layout
 
@@ -96,9 +134,8 @@ VSS shield runs along every strip edge. `signoff run signoff/col_slice4.toml` pa
 (KLayout and Magic), LVS (172 devices, 21 ports) and extraction (132.6 fF of wiring, capacitance
 only), and signoff gives an area of 650.7 um2. Without mismatch, the largest offset of the four
 extracted slices is 2.25 mV at ss and 0.25 mV at tt and ff, against 0.75 mV for the schematic at
-ss (row offset_systematic, at most 3 mV). The extraction is not yet simulated in the macro, so
-every macro figure above is from the schematic. The picture is made by `$PYTHON_EXE
-layout/plot.py`.
+ss (row offset_systematic, at most 3 mV). The macro configuration simulates this extraction in
+every bench that holds col_slice4. The picture is made by `$PYTHON_EXE layout/plot.py`.
 
 ## Ports
 

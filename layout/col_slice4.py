@@ -36,13 +36,14 @@ OUT_X = 1.015
 
 # Stretch lines (y, extra height): every edge above a line moves up by its extra height, which
 # opens the spacing across it without redrawing the rows above.
-STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02), (-26.1, 0.05),
-           (-33.15, 0.02)]
+STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02),
+           (-26.1, 0.05), (-33.15, 0.02)]
 
 shapes = {}
 labels = []
 bands = []  # (bottom, top, kind) for wells and implants
 origin = 0.0
+in_place = False  # y is final: no drawn y lands inside the gap a stretch line opens
 
 
 def snap(value):
@@ -56,7 +57,9 @@ def stretch(y):
 def box(layer, x0, y0, x1, y1, absolute=False):
     shift = 0.0 if absolute else origin
     x0, x1 = sorted((snap(x0 + shift), snap(x1 + shift)))
-    y0, y1 = sorted((snap(stretch(y0)), snap(stretch(y1))))
+    if not in_place:
+        y0, y1 = stretch(y0), stretch(y1)
+    y0, y1 = sorted((snap(y0), snap(y1)))
     shapes.setdefault(layer, []).append(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
 
@@ -199,6 +202,9 @@ def slice_devices():
         mcon(side * BL_X, -8.07)
         box(LI, side * 1.54, -9.705, side * 0.135, -9.535)
         mcon(side * BL_X, -9.62)
+
+    # LATCH PRECHARGE
+    latch_precharge()
 
     # ACCESS DEVICES
     for side in (-1, 1):
@@ -358,6 +364,42 @@ def slice_devices():
         wire(MET1, [(side * BL_X, 0.0), (side * BL_X, -11.68)], 0.23)
 
 
+def latch_precharge():
+    """Pull-ups of OUT and OUTB, drawn in the gap above the n-tap below the equaliser."""
+    global in_place
+    bottom = stretch(-10.3) + 0.11  # implant edge 0.02 below the gap
+    top = bottom + 0.42
+    middle = (bottom + top) / 2
+    pad_y = top + 0.32  # licon.9 with psdm.5a: poly contact 0.235 from P diffusion
+    sae_y = stretch(-11.265)
+    pre_y = stretch(-8.845)
+    out_y = stretch(-11.6)
+    in_place = True
+
+    row(-1.16, top, 0.42, [("OUT", 0.29), 0.15, ("~PCH_OUT", 0.25), 0.15, ("VDD", 0.64), 0.15,
+                           ("~PCH_OUTB", 0.25), 0.15, ("OUTB", 0.29)])
+    box(LI, -0.085, stretch(-10.93) + 0.2, 0.085, middle)  # to n-tap below
+
+    # SAE gates to the SAE line below the n-tap
+    box(POLY, -0.47, top + 0.13, 0.47, pad_y + 0.165)
+    pad(0, pad_y)
+    mcon(0, pad_y)
+    wire(MET1, [(0, pad_y), (0, sae_y)], 0.23)
+    via(0, sae_y)
+
+    # PRE_B gates to the PRE_B line above the equaliser, and the outputs down to their tracks
+    for side in (-1, 1):
+        box(POLY, side * 0.72, top, side * 0.87, pad_y + 0.165)
+        pad(side * 0.95, pad_y)
+        mcon(side * 0.95, pad_y)
+        wire(MET1, [(side * 0.95, pad_y), (side * 0.95, pre_y)], 0.23)
+        via(side * 0.95, pre_y)
+        mcon(side * OUT_X, middle)
+        wire(MET1, [(side * OUT_X, middle), (side * OUT_X, out_y)], 0.23)
+
+    in_place = False
+
+
 def slice_labels(index):
     label(f"BL{index}", -BL_X, -0.1)
     label(f"BLB{index}", BL_X, -0.1)
@@ -418,8 +460,9 @@ def draw():
     for y in (-11.265, -22.075, -24.64, -28.965):
         box(MET2, 0.0, y - 0.16, SAE_STRAP + 0.16, y + 0.16, absolute=True)
         box(VIA, SAE_STRAP - 0.075, y - 0.075, SAE_STRAP + 0.075, y + 0.075, absolute=True)
-    for y in (-6.375, -8.845):
-        box(MET2, PITCH / 2 - 0.16, y - 0.16, PITCH * (SLICES - 0.5) + 0.16, y + 0.16, absolute=True)
+    box(MET2, PITCH / 2 - 0.16, -6.535, PITCH * (SLICES - 0.5) + 0.16, -6.215, absolute=True)
+    # PRE_B reaches out to the latch precharge gates of the end slices
+    box(MET2, PITCH / 2 - 1.11, -9.005, PITCH * (SLICES - 0.5) + 1.11, -8.685, absolute=True)
     label("VSS", VSS_STRAP, -20.0)
     label("VDD", VDD_STRAP, -20.0)
     label("SAE", SAE_STRAP, -20.0)

@@ -1,12 +1,23 @@
 * Footswitched PMOS-accessed voltage-latched sense amplifier with SAE-gated SR latch
 
-.subckt sense_amp BL BLB SAE Q VDD VSS
+.subckt sense_amp BL BLB PRE_B SAE Q VDD VSS
 
 * ACCESS DEVICES
 * minimum width keeps the latch's own capacitance low (Design Analysis of Latch-Type Sense
 * Amplifiers for SRAMs, section 4.3)
 XPACCBL OUT SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPACCBLB OUTB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* LATCH PRECHARGE
+* Through the access devices alone, the low output was still 0.2 V below the other one at the
+* next wordline of a 5 ns cycle at sf, and the read after it went wrong. Each output now has a
+* pull-up to VDD that conducts only while SAE is low, to stay off the active latch, and PRE_B is
+* low, to stay off the bitline transfer. Two 0.42/0.15 in series bring the low output to within
+* 0.1 V of VDD 1.2 to 1.4 ns after SAE falls at ss and sf.
+XPPCHSAE PCH_OUT SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.105 as=0.1344 pd=0.92 ps=1.06
+XPPCHOUT OUT PRE_B PCH_OUT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.105 pd=1.42 ps=0.92
+XPPCHSAEB PCH_OUTB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.105 as=0.1344 pd=0.92 ps=1.06
+XPPCHOUTB OUTB PRE_B PCH_OUTB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.105 pd=1.42 ps=0.92
 
 * LATCH
 * each side is two nfet 2/0.25 in parallel (1 um2; 4 um is not a characterised width) for

@@ -363,12 +363,12 @@ the latch, the SR stage and the Q driver carry their wiring (``python3 -m gulf_s
 FOLDER --cycle 50`` on both runs). Access time rises by 17 % at tt and 19 % at ss, and stays far
 inside the 4.5 ns limit and the 3 ns stretch.
 
-The 40-sample offset sets (``make yield-check``, record in ``doc/yield_check.txt``) give a sigma of
-7.40 to 7.96 mV on the extracted slices, against 6.24 to 6.37 mV on the schematic, with means of
--0.24 to -2.04 mV. The seeds and device sizes are the same, so the wiring capacitance inside the
-latch raises its sensitivity to the same threshold mismatch. We have not yet found which node
-carries most of it. The wrong reads at the 10 mV check split stay inside their binomial bounds at
-every corner.
+Before the latch pull-ups below, the 40-sample offset sets (``make yield-check`` at commit
+77912e1) gave a sigma of 7.40 to 7.96 mV on the extracted slices, against 6.24 to 6.37 mV on the
+schematic, with means of -0.24 to -2.04 mV, from the same seeds and device sizes. The cause was
+found with the column read at sf (next notes): the latch nodes recovered slowly enough to carry
+part of one read into the next, and the sigma returned to the schematic's figure once they were
+pulled up between reads.
 
 Data latches opened by the latched write request
 ------------------------------------------------
@@ -476,7 +476,18 @@ the 0.42 um access device alone, which carries about 25 uA at sf and -40 C. OUT 
 next wordline rose, BLB fell to 0.05 V, but OUTB did not fall below OUT through the access device
 before SAE, so the latch resolved the old way. On the schematic OUT had reached 1.58 V at 6.5 ns
 and the read came out right, so the extracted wiring on OUT and TAIL is what tips it. The macro
-bench, at its 10 ns cycle, reads 32 of 32 words at sf on the extraction. The case stays in the
-column bench as a listed miss in ``signoff/pending`` until the sense amplifier recovers faster
-between reads (commands: ``signoff sim signoff/sram16x16.toml column --corner sf``, with and
-without ``--schematic``, and a copy of the run deck that saves the slice's inner nodes).
+bench, at its 10 ns cycle, reads 32 of 32 words at sf on the extraction (commands:
+``signoff sim signoff/sram16x16.toml column --corner sf``, with and without ``--schematic``, and
+a copy of the run deck that saves the slice's inner nodes).
+
+The fix gives each latch output a pull-up to VDD through two 0.42/0.15 PMOS in series, one gated
+by SAE and one by PRE_B, so it conducts only while the latch is off and the bitlines are being
+precharged. It stays off while the latch resolves (SAE high), and off while the split passes onto
+the latch (PRE_B high). The low output now returns to within 0.1 V of VDD 1.2 to 1.4 ns after
+SAE falls at ss and sf, and the column bench reads 3 of 3 at every corner on the extraction
+(sf: 1598 mV split). The pull-ups are drawn in col_slice4, which grows from 650.73 to
+670.23 um2 and still passes DRC, LVS and its layout fault. The same history had been inflating
+the offset: with the latch starting each read from the same level, the 40-sample sigma of the
+extracted slice falls from 7.9 to 8.5 mV to about 6.3 to 6.4 mV (tt and ss), back to the
+schematic's figure. The read energy at tt rises by about 0.26 pJ and the access time by about
+25 ps. The first clean-clone run after the fix gives every figure at every corner (README).

@@ -366,7 +366,7 @@ inside the 4.5 ns limit and the 3 ns stretch.
 Before the latch pull-ups below, the 40-sample offset sets (``make yield-check`` at commit
 77912e1) gave a sigma of 7.40 to 7.96 mV on the extracted slices, against 6.24 to 6.37 mV on the
 schematic, with means of -0.24 to -2.04 mV, from the same seeds and device sizes. The cause was
-found with the column read at sf (next notes): the latch nodes recovered slowly enough to carry
+found with the column read at sf (note "Column read at sf after the extraction"): the latch nodes recovered slowly enough to carry
 part of one read into the next, and the sigma returned to the schematic's figure once they were
 pulled up between reads.
 

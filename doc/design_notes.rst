@@ -485,8 +485,10 @@ by SAE and one by PRE_B, so it conducts only while the latch is off and the bitl
 precharged. It stays off while the latch resolves (SAE high), and off while the split passes onto
 the latch (PRE_B high). The low output now returns to within 0.1 V of VDD 1.2 to 1.4 ns after
 SAE falls at ss and sf, and the column bench reads 3 of 3 at every corner on the extraction
-(sf: 1598 mV split). The pull-ups are drawn in col_slice4, which grows from 650.73 to
-670.23 um2 and still passes DRC, LVS and its layout fault. The same history had been inflating
+(sf: 1598 mV split). The pull-ups are drawn in one new row of each strip, in a 1.2 um gap above the n-tap,
+so col_slice4 grows from 16.25 x 40.05 to 16.25 x 41.25 um (650.73 to 670.23 um2) and still
+passes DRC, LVS and its layout fault. On the extracted slice at sf, OUT is at 1.620 V and OUTB at
+1.643 V by 6.5 ns, against 1.416 V and 1.678 V before. The same history had been inflating
 the offset: with the latch starting each read from the same level, the 40-sample sigma of the
 extracted slice falls from 7.9 to 8.5 mV to about 6.3 to 6.4 mV (tt and ss), back to the
 schematic's figure. The read energy at tt rises by about 0.26 pJ and the access time by about

@@ -29,8 +29,8 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit ca3397f (`signoff run` on each
-configuration, 34 minutes on 8 cores). col_slice4 is simulated from its Magic extraction
+The figures below come from the clean-clone `.ci/run` of commit 030ee61 (`signoff run` on each
+configuration, 36 minutes on 8 cores, both configurations SIGNOFF PASS). col_slice4 is simulated from its Magic extraction
 (capacitance only), while the bitcell array, replica_sae and the synthesised sequencer are
 schematics with estimated wire loads, junction areas on every device and the array's wires at
 the drawn 3.5 um column pitch. The worst corner is named. The [datasheet](doc/datasheet.rst)
@@ -38,59 +38,61 @@ gives every row, the timing, the per-corner figures, energy, standby current and
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.99 ns (tt 1.22 ns) | ss | extracted slices |
-| bitline split at SAE, least column | 90 mV or more | 1066 mV | fs | extracted slices |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 8.51 mV, stretch missed | ss | extracted slices |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 2.03 ns (tt 1.25 ns) | ss | extracted slices |
+| bitline split at SAE, least column | 90 mV or more | 1106 mV | fs | extracted slices |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.61 mV | sf | extracted slices |
 | bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
 | checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted slices |
-| read energy per word | 8 pJ or less at tt | 6.96 pJ | tt | extracted slices |
-| model access time against transistors | 15 % or less | 3.02 % | fs | model against extracted slices |
+| read energy per word | 8 pJ or less at tt | 7.22 pJ | tt | extracted slices |
+| model access time against transistors | 15 % or less | 3.06 % | fs | model against extracted slices |
 | sequencer bench failures, reset test | 0 | 0 of 12,000 accesses | | Icarus |
 | sequencer setup and hold slack, 5 % derate | 0 ns or more | 0.324 ns, 0.094 ns | slow, fast | OpenROAD flow |
 | sequencer routing violations | 0 | 0 | | OpenROAD flow |
 
-Every own row of `signoff/sram16x16.toml` is met except one. The column bench, which reads at a
-5 ns cycle, reads the 1 that follows a 0 wrong at sf on the extracted slice, because the sense
-amplifier's latch nodes have not yet returned to the bitline level. It is listed in
-`signoff/pending`, and the datasheet's cycle time is the 10 ns at which the macro bench runs.
+Every own row of `signoff/sram16x16.toml` is met as well, the stretch rows included. The column
+bench reads at a 5 ns cycle. Its read of a 1 after a 0 at sf failed on the extracted slice until
+each latch output got a pull-up to VDD between reads (design notes, "Column read at sf after
+the extraction").
 
 Extracted against schematic, each at every corner. The extracted figures are from the run above.
 The schematic ones are from `signoff sim signoff/sram16x16.toml macro sa_offset column
 --schematic` on commit 5bdf3d2, before the data latches were changed to open only for writes
 (that change moved the tt read energy from 7.10 to 6.96 pJ and the access time by 1 ps on the
-extraction). Offset figures are of slice 0 over the 40-sample set.
+extraction) and before the latch pull-ups (which added 0.26 pJ and 24 ps at tt). Offset figures
+are of slice 0 over the 40-sample set.
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | access time (ns) | schematic | 1.052 | 1.676 | 0.788 | 1.472 | 1.304 |
-| access time (ns) | extracted | 1.225 | 1.986 | 0.908 | 1.760 | 1.500 |
+| access time (ns) | extracted | 1.249 | 2.025 | 0.928 | 1.792 | 1.534 |
 | least split at SAE, macro (mV) | schematic | 1447 | 1367 | 1582 | 1575 | 1027 |
-| least split at SAE, macro (mV) | extracted | 1543 | 1463 | 1671 | 1612 | 1066 |
+| least split at SAE, macro (mV) | extracted | 1592 | 1508 | 1685 | 1636 | 1106 |
 | least split at SAE, column (mV) | schematic | 1299 | 1145 | 1451 | 1419 | 945 |
-| least split at SAE, column (mV) | extracted | 1434 | 1190 | 1574 | 1453 | 990 |
+| least split at SAE, column (mV) | extracted | 1496 | 1390 | 1613 | 1598 | 1031 |
 | offset sigma (mV) | schematic | 6.28 | 6.33 | 6.30 | 6.37 | 6.34 |
-| offset sigma (mV) | extracted | 7.89 | 8.51 | 7.74 | 8.47 | 8.00 |
+| offset sigma (mV) | extracted | 6.32 | 6.40 | 6.20 | 6.61 | 6.36 |
 | offset mean (mV) | schematic | -0.29 | -0.94 | -0.23 | -0.41 | -0.31 |
-| offset mean (mV) | extracted | 0.03 | -1.23 | 0.05 | 0.41 | -0.06 |
+| offset mean (mV) | extracted | -1.16 | -0.76 | -1.31 | -0.64 | -1.25 |
 | read energy (pJ) | schematic | 6.28 | | | | |
-| read energy (pJ) | extracted | 6.96 | | | | |
+| read energy (pJ) | extracted | 7.22 | | | | |
 
-The extraction slows the read by 17 to 19 %: SAE fires later because of the SAE strap, and SAE
+The extraction slows the read by 17 to 21 %: SAE fires later because of the SAE strap, and SAE
 to the last Q grows because the latch, the SR stage and the Q driver carry their wiring. The later
-SAE also leaves a larger split. The offset sigma rises by about a quarter on the extraction with
-the same seeds and device sizes (design notes, "Extracted slices in the macro").
+SAE also leaves a larger split. Before the latch pull-ups the extracted offset sigma was about a
+quarter above the schematic's, because the latch nodes carried part of one read into the next;
+with them it is back within 0.25 mV of it.
 
-The offset mean over all 160 amplifiers of each corner's set is -0.24 to -2.04 mV, with sigma
-7.40 to 7.96 mV (`make yield-check`, record in `doc/yield_check.txt`, extracted slices). At the
-least split of 990 mV a bit lies over 120 sigma from failing, and at the specification's 90 mV
-over 11 sigma. At a reduced split of 10 mV each corner's set counted 27 to 37 wrong reads of 320,
-inside the binomial bounds of the prediction. The model's million-word record
+The offset mean over all 160 amplifiers of each corner's set is 0.22 to 0.76 mV, with sigma
+6.93 to 7.11 mV (`make yield-check` at commit 030ee61, record in `doc/yield_check.txt`,
+extracted slices). At the least split of 1031 mV a bit lies over 140 sigma from failing, and at
+the specification's 90 mV over 12 sigma. At a reduced split of 10 mV each corner's set counted
+19 to 24 wrong reads of 320 against 24 to 26 predicted, inside the binomial bounds. The model's million-word record
 (`make yield-record`, `doc/yield_record.txt`) saw no wrong read at the measured split.
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
-off, plus the noise that arrives during regeneration from the metastable point. It is 0.82 to
-1.15 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
+off, plus the noise that arrives during regeneration from the metastable point. It is 0.80 to
+1.14 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
 devices are silent in transient, so this is an estimate, and no noise is in the other figures.
 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
@@ -101,9 +103,10 @@ D pin and 10 fF.
 
 ![One read at ss](doc/img/read_ss.png)
 
-One read at ss (cycle 50 of the macro bench, word 1, from the run above). PRE_B rises 0.44 ns
-after the CLK pin, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the
-last Q settles at 1.97 ns. DONE (0.94 ns) ends the wordline at 1.37 ns. `python3 -m
+One read at ss (cycle 50 of the macro bench, word 1, from the clean-clone run of commit
+ca3397f, before the latch pull-ups). PRE_B rises 0.44 ns after the CLK pin, the wordline at
+0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles at 1.97 ns. DONE
+(0.94 ns) ends the wordline at 1.37 ns. `python3 -m
 gulf_sense.macro events FOLDER --cycle N` prints these times for any access of a run.
 
 ## Real-number model
@@ -117,23 +120,24 @@ a transistor run of the whole macro that writes two words and reads them back.
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model access time (ns) | 1.188 | 1.960 | 0.880 | 1.726 | 1.450 |
-| transistor access time (ns) | 1.223 | 1.980 | 0.905 | 1.754 | 1.495 |
-| difference | 2.88 % | 0.99 % | 2.80 % | 1.59 % | 3.02 % |
+| model access time (ns) | 1.211 | 1.995 | 0.897 | 1.760 | 1.477 |
+| transistor access time (ns) | 1.247 | 2.020 | 0.924 | 1.787 | 1.524 |
+| difference | 2.88 % | 1.26 % | 2.97 % | 1.53 % | 3.06 % |
 
 ## Layout
 
 ![col_slice4 as drawn](doc/img/col_slice4.png)
 
 The four column slices of col_slice4 are drawn by `layout/col_slice4.py` (gdstk) at a 3.5 um
-column pitch, 16.25 by 40.05 um with the supply and SAE straps. Each strip holds, from the
+column pitch, 16.25 by 41.25 um with the supply and SAE straps. Each strip holds, from the
 bitline end down, the precharge, the access devices, the latch and the footswitch, the sensing
 and SR-latch stages, and the write driver. The latch quad is two rows with TAIL in the middle of
 each (OUT A TAIL B OUTB above OUTB B TAIL A OUT), OUT and OUTB are routed as mirror images, and a
-VSS shield runs along every strip edge. `signoff run signoff/col_slice4.toml` passes DRC
-(KLayout and Magic), LVS (172 devices, 21 ports) and extraction (132.6 fF of wiring, capacitance
-only), and signoff gives an area of 650.7 um2. Without mismatch, the largest offset of the four
-extracted slices is 2.25 mV at ss and 0.25 mV at tt and ff, against 0.75 mV for the schematic at
+VSS shield runs along every strip edge. The latch pull-ups take one more row of each strip,
+above its n-tap. `signoff run signoff/col_slice4.toml` passes DRC
+(KLayout and Magic), LVS (188 devices, 21 ports) and extraction (142.7 fF of wiring, capacitance
+only), and signoff gives an area of 670.2 um2. Without mismatch, the largest offset of the four
+extracted slices is 1.75 mV at ss and 0.75 mV at tt and ff, against 0.75 mV for the schematic at
 ss (row offset_systematic, at most 3 mV). The macro configuration simulates this extraction in
 every bench that holds col_slice4. The picture is made by `$PYTHON_EXE layout/plot.py`.
 

@@ -8,8 +8,8 @@ voltage-latched sense amplifiers (FSPA-VLSA), fired by a replica column that als
 wordline pulse. A sequencer synthesised to sky130_fd_sc_hd latches the inputs, predecodes the row
 and times precharge, wordline and write.
 
-Unless a figure says otherwise, it comes from the clean-clone ``.ci/run`` of commit ca3397f
-(``signoff run signoff/sram16x16.toml``), in which col_slice4 is simulated from its Magic
+Unless a figure says otherwise, it comes from the clean-clone ``.ci/run`` of commit 030ee61
+(``signoff run signoff/sram16x16.toml``, SIGNOFF PASS), in which col_slice4 is simulated from its Magic
 extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
 schematics with estimated wire loads. Figures marked "model" come from the real-number model,
 and figures marked "flow" from the stock OpenROAD flow on the sequencer.
@@ -64,8 +64,8 @@ and the write drivers stay still in reads and idle cycles.
 .. image:: img/read_ss.png
    :width: 480
 
-A read at ss (word 1, cycle 50 of the macro bench, from the run above): PRE_B rises 0.44 ns after
-CLK, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles
+A read at ss (word 1, cycle 50 of the macro bench, from the clean-clone run of commit ca3397f,
+before the latch pull-ups, which add about 40 ps at ss): PRE_B rises 0.44 ns after CLK, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles
 at 1.97 ns. DONE (0.94 ns) ends the wordline at 1.37 ns. The plot is made by ``python3 -m
 gulf_sense.plots read FOLDER doc/img/read_ss.png --cycle 50`` on that run's macro folder.
 
@@ -85,7 +85,7 @@ Timing
      - 1.0 ns
      - flow: 0.137 ns of slack at the slow library, 0.094 ns at the fast one; transistors: ``setup`` bench
    * - Access time, CLK to the last Q
-     - 1.99 ns worst (ss), 1.22 ns at tt
+     - 2.03 ns worst (ss), 1.25 ns at tt
      - extracted col_slice4
    * - Cycle time, CLK high and low
      - 10 ns, 5 ns each
@@ -94,11 +94,9 @@ Timing
      - sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF a Q
      -
 
-The cycle time is the only one at which the whole macro runs in CI. The column bench reads at a
-5 ns cycle (2.5 ns high and low). At sf it reads a 1 that follows a 0 as 0 on the extracted slice,
-because the sense amplifier's latch nodes have not returned to the bitline level when the next
-wordline rises (design notes, "Column read at sf after the extraction"), so 5 ns is not a valid
-cycle time.
+The cycle time is the one at which the whole macro runs in CI. The column bench also reads one
+column at a 5 ns cycle (2.5 ns high and low), 0, 1 and 0, right at every corner, but the whole
+macro has not been run at that rate.
 
 The setup bench drives the synthesised sequencer with a real replica column and the macro's
 wordline loads, moves the inputs 2.5 ns before each edge and 1.0 ns after it, and checks every
@@ -118,18 +116,18 @@ Specification
      - Source
    * - Read access time, CLK to the last Q
      - 4.5 ns or less (stretch 3.0 ns)
-     - 1.986 ns
+     - 2.025 ns
      - ss
      - extracted col_slice4
    * - Bitline split at SAE, least column
      - 90 mV or more
-     - 1066 mV
+     - 1106 mV
      - fs
      - extracted col_slice4
    * - Sense-amplifier offset sigma, 40 samples, no trim
      - 12 mV or less (stretch 8 mV)
-     - 8.51 mV (stretch missed)
-     - ss
+     - 6.61 mV (stretch met)
+     - sf
      - extracted col_slice4
    * - Bitcell read static noise margin, no mismatch, -40 and 85 C
      - 120 mV or more
@@ -143,12 +141,12 @@ Specification
      - extracted col_slice4
    * - Read energy per word, tt, 1.8 V, 27 C
      - 8 pJ or less
-     - 6.96 pJ
+     - 7.22 pJ
      - tt
      - extracted col_slice4
    * - Model access time against transistors
      - 15 % or less
-     - 3.02 %
+     - 3.06 %
      - fs
      - model against extracted col_slice4
    * - Sequencer bench failures and unknown outputs after reset
@@ -172,13 +170,13 @@ Specification
      -
      - flow
 
-The project's own rows (the table of ``signoff run``) add the offset mean (worst -1.23 mV at ss,
-within 5 mV), the largest systematic offset of the four drawn slices (2.25 mV at ss, within
+The project's own rows (the table of ``signoff run``) add the offset mean (worst -1.31 mV at ff,
+within 5 mV), the largest systematic offset of the four drawn slices (1.75 mV at ss, within
 3 mV), the bitcell write through the write driver (0.455 ns from WL to flip at sf, -40 C, within
 1 ns), the slice's current in a held write (0.93 uA at ff, within 1.5 uA), the power-up read,
 the write with CLK held high for 10 us, the column bench, the setup bench, the latch noise and
-the count of unconstrained clock-gate pins in the flow (0). Every row is met except the column
-bench's reads at sf, listed in ``signoff/pending``, and the stretch row on offset sigma.
+the count of unconstrained clock-gate pins in the flow (0). Every row is met, the stretch rows
+included.
 
 Corners
 -------
@@ -199,53 +197,53 @@ Corners
      - 1.62 V, -40 C
      - 1.62 V, 85 C
    * - Access time (ns)
-     - 1.225
-     - 1.986
-     - 0.908
-     - 1.760
-     - 1.500
+     - 1.249
+     - 2.025
+     - 0.928
+     - 1.792
+     - 1.534
    * - Model access time (ns)
-     - 1.188
-     - 1.960
-     - 0.880
-     - 1.726
-     - 1.450
+     - 1.211
+     - 1.995
+     - 0.897
+     - 1.760
+     - 1.477
    * - Least split at SAE, macro (mV)
-     - 1543
-     - 1463
-     - 1671
-     - 1612
-     - 1066
+     - 1592
+     - 1508
+     - 1685
+     - 1636
+     - 1106
    * - Offset sigma, slice 0, 40 samples (mV)
-     - 7.89
-     - 8.51
-     - 7.74
-     - 8.47
-     - 8.00
+     - 6.32
+     - 6.40
+     - 6.20
+     - 6.61
+     - 6.36
    * - Offset mean, slice 0, 40 samples (mV)
-     - 0.03
-     - -1.23
-     - 0.05
-     - 0.41
-     - -0.06
+     - -1.16
+     - -0.76
+     - -1.31
+     - -0.64
+     - -1.25
    * - Read energy, worst read (pJ)
-     - 6.96
-     - 5.46
-     - 8.90
-     - 5.32
-     - 5.76
+     - 7.22
+     - 5.66
+     - 9.28
+     - 5.52
+     - 5.97
    * - Write energy, worst write (pJ)
-     - 4.76
-     - 3.59
-     - 6.55
-     - 3.54
-     - 3.99
+     - 4.98
+     - 3.72
+     - 6.59
+     - 3.76
+     - 4.11
    * - Standby current (uA)
-     - 0.012
+     - 0.013
      - 0.004
-     - 3.18
-     - 0.005
-     - 1.75
+     - 3.19
+     - 0.007
+     - 1.88
    * - Words right
      - 32
      - 32
@@ -256,9 +254,9 @@ Corners
 Read and write energy are the charge drawn from the macro's own supply over one 10 ns cycle
 times VDD, worst of the 32 reads and 32 writes of the macro bench, from ``python3 -m
 gulf_sense.macro post`` on the macro folders of the run above. The read energy row of the
-specification holds at tt only; at ff (1.98 V, 85 C) a read draws 8.90 pJ. The standby current
+specification holds at tt only; at ff (1.98 V, 85 C) a read draws 9.28 pJ. The standby current
 is taken by the ``leakage`` bench (``signoff sim signoff/sram16x16.toml leakage --corner
-tt,ss,ff,sf,fs``, commit 8994071, extracted col_slice4): the macro after reset with CLK, EN and
+tt,ss,ff,sf,fs``, commit aaa4435, extracted col_slice4): the macro after reset with CLK, EN and
 every input low, averaged from 40 to 60 ns, with every node still from 20 ns on.
 
 Offset and yield
@@ -268,12 +266,12 @@ Offset and yield
    :width: 420
 
 The sense-amplifier offset is intrinsic, with no trim. Over all four slices of the 40-sample set
-(160 amplifiers, ``make yield-check``, record in ``doc/yield_check.txt``) the mean is -0.24 to
--2.04 mV and the sigma 7.40 to 7.96 mV, against 6.24 to 6.37 mV on the schematic. A bit reads
-wrong with probability Phi(-(split - |mean|) / sigma), so at the least split of 990 mV (column
-bench at fs) a bit lies over 120 sigma from failing, and at the specification's 90 mV over 11 sigma.
+(160 amplifiers, ``make yield-check`` at commit 030ee61, record in ``doc/yield_check.txt``) the
+mean is 0.22 to 0.76 mV and the sigma 6.93 to 7.11 mV. A bit reads wrong with probability
+Phi(-(split - |mean|) / sigma), so at the least split of 1031 mV (column bench at fs) a bit lies
+over 140 sigma from failing, and at the specification's 90 mV over 12 sigma.
 The word yield is the sixteenth power of the bit yield. At a reduced split of 10 mV the 320
-reads of each corner's set fail 27 to 37 times against 28 to 36 predicted, inside the 99.7 %
+reads of each corner's set fail 19 to 24 times against 24 to 26 predicted, inside the 99.7 %
 binomial bounds at every corner.
 
 ``make yield-record`` runs a million random word reads of the model at each corner (record in
@@ -285,7 +283,7 @@ the yield check.
 The latch's input-referred noise is an estimate from two ``.noise`` analyses of one sense
 amplifier on the extracted slice (``sa_noise`` bench): the kT/C noise held on OUT and OUTB when
 the access devices turn off, plus the noise that arrives during regeneration from the metastable
-point. It is 0.82 to 1.15 mV (worst ff). ngspice has no periodic noise analysis and its devices
+point. It is 0.80 to 1.14 mV (worst ff). ngspice has no periodic noise analysis and its devices
 are silent in transient, so no noise is in the other figures.
 
 Bitcell
@@ -297,7 +295,7 @@ Bitcell
 The read butterfly of the bitcell with both bitlines at VDD and the wordline on, at sf and 85 C,
 the worst of the ten corner and temperature pairs (311 mV; 449 mV at best). It is made by
 ``python3 -m gulf_sense.plots butterfly`` on the ``snm`` bench's raw file (``signoff sim
-signoff/sram16x16.toml snm --corner sf``, commit ca3397f).
+signoff/sram16x16.toml snm --corner sf``, commit ca3397f; the bitcell is unchanged since).
 
 Area
 ----
@@ -309,7 +307,7 @@ Area
      - Area (um2)
      - Source
    * - col_slice4, four of them
-     - 2,603 (650.73 each, 16.25 x 40.05 um)
+     - 2,681 (670.23 each, 16.25 x 41.25 um)
      - drawn, signoff's ``col_slice4.area_um2``
    * - Array, 16 x 16 cells at 3.5 x 2.5 um
      - 2,240
@@ -321,15 +319,15 @@ Area
      - 2,720 (die, 52.15 um square; 797 of cells)
      - flow, 30 % utilisation
    * - Total
-     - about 7,700
+     - about 7,780
      - sum of the above
 
 .. image:: img/col_slice4.png
    :width: 200
 
 The four slices of col_slice4 are drawn by ``layout/col_slice4.py`` at a 3.5 um column pitch and
-pass DRC (KLayout and Magic), LVS (172 devices, 21 ports) and extraction (132.6 fF of wiring).
-Without mismatch the largest offset of the four extracted slices is 2.25 mV at ss.
+pass DRC (KLayout and Magic), LVS (188 devices, 21 ports) and extraction (142.7 fF of wiring).
+Without mismatch the largest offset of the four extracted slices is 1.75 mV at ss.
 
 Model
 -----
@@ -344,8 +342,8 @@ with the split dV = I_cell t / C_BL from the wordline's rise, the latch term zer
 |dV - V_os| exceeds dV_out, and a Gaussian offset V_os for each amplifier from a fixed seed. The
 model bench measures every parameter on its own block at the corner (the sequencer netlist with
 the wordline loads, the column bench, a DC sweep of the replica detector, the extracted slice at
-four splits) and compares the model with a transistor run of the whole macro. The model is 20 to
-45 ps early at every corner, within 3.02 %.
+four splits) and compares the model with a transistor run of the whole macro. The model is 25 to
+47 ps early at every corner, within 3.06 %.
 
 Planted faults
 --------------

@@ -275,8 +275,10 @@ reads of each corner's set fail 19 to 24 times against 24 to 26 predicted, insid
 binomial bounds at every corner.
 
 ``make yield-record`` runs a million random word reads of the model at each corner (record in
-``doc/yield_record.txt``). No read failed at the measured split, and at three sigma (22 to 24 mV)
-the wrong bits and words lie inside their binomial bounds, with a word yield of 0.972 to 0.978.
+``doc/yield_record.txt``, commit 030ee61). No read failed at the measured split. At three sigma
+(21 mV) the wrong bits and words lie inside their 99.7 % binomial bounds at four corners. At sf
+the model read 23,765 wrong bits against 23,250 predicted, 64 above the bound, and this miss is
+listed in ``signoff/pending`` until it is explained.
 The histogram above is made by ``python3 -m gulf_sense.plots histogram`` on the tt folders of
 the yield check.
 

@@ -87,7 +87,9 @@ The offset mean over all 160 amplifiers of each corner's set is 0.22 to 0.76 mV,
 extracted slices). At the least split of 1031 mV a bit lies over 140 sigma from failing, and at
 the specification's 90 mV over 12 sigma. At a reduced split of 10 mV each corner's set counted
 19 to 24 wrong reads of 320 against 24 to 26 predicted, inside the binomial bounds. The model's million-word record
-(`make yield-record`, `doc/yield_record.txt`) saw no wrong read at the measured split.
+(`make yield-record`, `doc/yield_record.txt`) saw no wrong read at the measured split. At three
+sigma it lies inside its binomial bounds at four corners and 2 % above the prediction at sf, a
+miss listed in `signoff/pending`.
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn

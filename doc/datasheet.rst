@@ -280,7 +280,7 @@ binomial bounds at every corner.
 the model read 23,765 wrong bits against 23,250 predicted, 64 above the bound, and this miss is
 listed in ``signoff/pending`` until it is explained.
 The histogram above is made by ``python3 -m gulf_sense.plots histogram`` on the tt folders of
-the yield check.
+the yield check of commit 030ee61.
 
 The latch's input-referred noise is an estimate from two ``.noise`` analyses of one sense
 amplifier on the extracted slice (``sa_noise`` bench): the kT/C noise held on OUT and OUTB when

@@ -66,7 +66,8 @@ def input_levels(cycles):
 
 # STIMULUS
 
-def _pwl(times_levels):
+def pwl(times_levels, stop_ns=None):
+    """PWL text for (time_ns, level 0 or 1) changes with EDGE_NS edges, held to stop_ns if given."""
     points = []
     level = times_levels[0][1]
     points.append(f"0 {'{vdd}' if level else 0}")
@@ -76,6 +77,8 @@ def _pwl(times_levels):
         points.append(f"{time_ns:g}n {'{vdd}' if level else 0}")
         points.append(f"{time_ns + EDGE_NS:g}n {'{vdd}' if new else 0}")
         level = new
+    if stop_ns is not None:
+        points.append(f"{stop_ns:g}n {'{vdd}' if level else 0}")
     return " ".join(points)
 
 
@@ -99,7 +102,7 @@ def stimulus():
             changes.append((when, row[name]))
         # idle after the last access
         changes.append((FIRST_EDGE_NS + PERIOD_NS * len(levels) + INPUT_CHANGE_NS, 0 if name == "EN" else changes[-1][1]))
-        points = _pwl(changes).split(" ")
+        points = pwl(changes).split(" ")
         pairs = [" ".join(points[i:i + 16]) for i in range(0, len(points), 16)]
         lines.append(f"V{name.lower()} {name}_S 0 PWL({pairs[0]}")
         lines += [f"+ {chunk}" for chunk in pairs[1:]]

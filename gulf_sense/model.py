@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from gulf_sense import column, raw
-from gulf_sense.macro import crossings, value_at
+from gulf_sense.macro import EDGE_NS, crossings, pwl, value_at
 
 BITS = 16
 
@@ -20,7 +20,6 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 3.0
 RESET_END_NS = 1.5
 INPUT_CHANGE_NS = 2.5
-EDGE_NS = 0.1
 SAMPLE_BEFORE_NS = 0.2  # Q is read this long before CLK falls
 READ_WORDS = (0, 1)
 EVEN_DATA = 0x5555
@@ -57,20 +56,6 @@ def stored(word):
 
 # DECKS
 
-def _pwl(changes, stop_ns):
-    """PWL text for a list of (time_ns, level 0 or 1), with EDGE_NS edges."""
-    level = changes[0][1]
-    points = [f"0 {'{vdd}' if level else 0}"]
-    for time_ns, new in changes[1:]:
-        if new == level:
-            continue
-        points.append(f"{time_ns:g}n {'{vdd}' if level else 0}")
-        points.append(f"{time_ns + EDGE_NS:g}n {'{vdd}' if new else 0}")
-        level = new
-    points.append(f"{stop_ns:g}n {'{vdd}' if level else 0}")
-    return " ".join(points)
-
-
 def stimulus(cycles, stop_ns):
     """Sources and kit-buffer drivers for CLK, RST_N, EN, WE, A and D of a list of accesses.
 
@@ -99,7 +84,7 @@ def stimulus(cycles, stop_ns):
             levels[f"D{bit}"].append((when, (data >> bit) & 1))
     lines = ["* STIMULUS"]
     for name, changes in levels.items():
-        lines.append(f"V{name}_S {name}_S VSS PWL({_pwl(changes, stop_ns)})")
+        lines.append(f"V{name}_S {name}_S VSS PWL({pwl(changes, stop_ns)})")
         lines.append(f"XDRIVE_{name} {name}_S VSS VSS VBENCH VBENCH {name} sky130_fd_sc_hd__buf_2")
     return lines
 

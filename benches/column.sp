@@ -23,7 +23,7 @@ XDRIVE_SEL1 SELECT1_S VSS VSS VDD VDD SELECT1 sky130_fd_sc_hd__buf_2
 * SEQUENCER GATES
 * The sequencer's own cells for the clock, DONE, precharge and the two wordlines of the column
 XCLOCK CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
-XDONE_INV DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_2
+XDONE_INV DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_6
 XWL0 SELECT0 CLOCK DONE_N VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
 XWL1 SELECT1 CLOCK DONE_N VSS VSS VDD VDD WL1 sky130_fd_sc_hd__and3_4
 XRWL READ_ENABLE CLOCK DONE_N VSS VSS VDD VDD RWL sky130_fd_sc_hd__and3_4

@@ -28,7 +28,7 @@ def _within(edges, start, stop):
 
 
 def read_figures(time, vdd, wordline, sae, bl, blb, q, start, stop, expected):
-    """Split at SAE (V), WL to SAE (s) and whether Q took the expected level, for one read."""
+    """Split at SAE (V), WL to SAE (s), whether Q took the expected level and the bitline swing (V)."""
     rises = _within(crossings(time, wordline, vdd / 2, rising=True), start, stop)
     if not len(rises):
         raise BenchError(f"the wordline does not rise between {start * 1e9:g} and {stop * 1e9:g} ns")
@@ -41,22 +41,27 @@ def read_figures(time, vdd, wordline, sae, bl, blb, q, start, stop, expected):
     sample = min(fire + SETTLE_NS * 1e-9, stop - 0.1e-9)
     level = value_at(time, q, sample)
     right = level > 0.8 * vdd if expected else level < 0.2 * vdd
-    return split, fire - rises[0], right
+
+    # the low bitline's fall sets the precharge energy of the read
+    window = (time >= rises[0]) & (time < stop)
+    swing = vdd - min(bl[window].min(), blb[window].min())
+    return split, fire - rises[0], right, swing
 
 
 def figures(plot):
-    """split_mv (least), t_wl_sae_ns (latest), i_cell_ua and reads_ok of one run."""
+    """split_mv (least), t_wl_sae_ns (latest), swing_mv (largest), i_cell_ua and reads_ok of one run."""
     time = plot["time"]
     if len(time) < 10 or time[-1] < READS[-1][3] * 1e-9 - 0.2e-9:
         raise BenchError("the run stops before the last read ends")
     vdd = float(np.median(plot["v(vdd)"]))
-    splits, delays, right = [], [], 0
+    splits, delays, swings, right = [], [], [], 0
     for name, expected, start, stop in READS:
-        split, delay, ok = read_figures(time, vdd, plot[name], plot["v(sae)"], plot["v(bl0)"],
-                                        plot["v(blb0)"], plot["v(q0)"], start * 1e-9, stop * 1e-9,
-                                        expected)
+        split, delay, ok, swing = read_figures(time, vdd, plot[name], plot["v(sae)"], plot["v(bl0)"],
+                                               plot["v(blb0)"], plot["v(q0)"], start * 1e-9,
+                                               stop * 1e-9, expected)
         splits.append(split)
         delays.append(delay)
+        swings.append(swing)
         right += ok
     # current out of the held bitline into the reference cell
     current = -float(np.median(plot["i(vref_bl)"]))
@@ -65,6 +70,7 @@ def figures(plot):
     return {
         "split_mv": min(splits) * 1e3,
         "t_wl_sae_ns": max(delays) * 1e9,
+        "swing_mv": max(swings) * 1e3,
         "i_cell_ua": current * 1e6,
         "reads_ok": right,
     }
@@ -74,6 +80,7 @@ def post(folder):
     values = figures(raw.read_last(Path(folder) / RAW_NAME))
     print(f"split_mv = {values['split_mv']:.2f}")
     print(f"t_wl_sae_ns = {values['t_wl_sae_ns']:.4f}")
+    print(f"swing_mv = {values['swing_mv']:.2f}")
     print(f"i_cell_ua = {values['i_cell_ua']:.2f}")
     print(f"reads_ok = {values['reads_ok']}")
 

@@ -30,7 +30,7 @@ module sram_ctrl (
 
   // CLOCK AND DONE
   (* keep *) sky130_fd_sc_hd__clkbuf_8 clock_buffer (.A(CLK), .X(clock));
-  (* keep *) sky130_fd_sc_hd__inv_2 done_inverter (.A(DONE), .Y(done_n));
+  (* keep *) sky130_fd_sc_hd__inv_6 done_inverter (.A(DONE), .Y(done_n));
 
   // INPUT LATCHES
   // The latches are kit cells with their own asynchronous reset, because Yosys maps an

@@ -20,18 +20,17 @@ XAXB VDD WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 .subckt replica_sae RWL RPRE_B SAE DONE VDD VSS
 
 * REPLICA COLUMN
-* Two active cells (XR0, XR1) discharge RBL twice as fast as a bitline and bring it to the trip
-* point about 0.12 ns after WL at ss and fs. One cell adds 0.1 ns to WL to SAE for no gain,
-* because the split at SAE is several hundred mV either way. The idle cells keep Q at VSS too,
-* so their leakage never holds RBL up through a long read clock.
+* Eight active cells (XR0 to XR7) bring RBL to the DONE detector's trip point about 40 ps after
+* RWL at tt, so the wordline closes while the low bitline is still near mid-rail. The idle cells
+* keep Q at VSS too, so their leakage never holds RBL up through a long read clock.
 XR0 RBL RWL VDD VSS replica_cell
 XR1 RBL RWL VDD VSS replica_cell
-XR2 RBL VSS VDD VSS replica_cell
-XR3 RBL VSS VDD VSS replica_cell
-XR4 RBL VSS VDD VSS replica_cell
-XR5 RBL VSS VDD VSS replica_cell
-XR6 RBL VSS VDD VSS replica_cell
-XR7 RBL VSS VDD VSS replica_cell
+XR2 RBL RWL VDD VSS replica_cell
+XR3 RBL RWL VDD VSS replica_cell
+XR4 RBL RWL VDD VSS replica_cell
+XR5 RBL RWL VDD VSS replica_cell
+XR6 RBL RWL VDD VSS replica_cell
+XR7 RBL RWL VDD VSS replica_cell
 XR8 RBL VSS VDD VSS replica_cell
 XR9 RBL VSS VDD VSS replica_cell
 XR10 RBL VSS VDD VSS replica_cell
@@ -53,10 +52,10 @@ XLSA RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * same pull-up as a column, so RBL restores with the bitlines
 XPRE RBL RPRE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* DETECTOR
-* Plain inverter with its trip point near VDD/2 (0.87 V at tt, 0.90 V at fs, 0.68 V at sf).
-* The bitline falls at 3 to 5 V/ns, so the split at SAE is set by the detector and driver delay
-* and not by the trip point, which is kept mid-rail for margin against RWL coupling onto RBL.
+* SAE DETECTOR
+* Plain inverter with its trip point near VDD/2 (0.87 V at tt, 0.90 V at fs, 0.68 V at sf). It
+* also ends SAE once RBL is precharged, so SAE falls early enough for the latch outputs to
+* recover before the next read.
 XDETN DET RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDETP DET RBL VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
@@ -67,10 +66,12 @@ XSE1P SEB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XSE2N SAE SEB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XSE2P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* DONE DRIVER
-* into 10 fF of wire and the sequencer's inverter
-XDN1N DNB DET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDN1P DNB DET VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN2N DONE DNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XDN2P DONE DNB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* DONE DETECTOR
+* One skewed inverter from RBL straight onto the DONE line, trip point 1.01 V at tt (1.05 V at
+* fs, 0.71 V at sf), so DONE rises about 50 ps after the wordline at tt and the wordline gates'
+* own delay sets how far the bitline falls. With DONE two stages behind the SAE detector it rose
+* 0.2 ns after the wordline, and every read swung a bitline the whole supply. DONE falls slowly through the narrow NMOS once
+* RBL is precharged, which only delays the release of the wordline gates in the clock's low phase.
+XDONEN DONE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDONEP DONE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends replica_sae

@@ -66,6 +66,17 @@ def test_known_read(tmp_path):
     assert values["t_wl_sae_ns"] == pytest.approx(0.3, abs=0.002)
     assert values["i_cell_ua"] == pytest.approx(150, rel=1e-6)
     assert values["reads_ok"] == 3
+    assert values["swing_mv"] == pytest.approx(1800, abs=1)
+
+
+def test_swing_of_a_wordline_closed_early(tmp_path):
+    signals = vectors()
+    for name in ("v(bl0)", "v(blb0)"):
+        signals[name] = np.maximum(signals[name], 0.9)
+    path = tmp_path / column.RAW_NAME
+    rawfile.write(path, signals)
+    values = column.figures(raw.read_last(path))
+    assert values["swing_mv"] == pytest.approx(900, abs=1)
 
 
 def test_least_split_and_latest_delay_in_both_orders(tmp_path):
@@ -124,6 +135,6 @@ def test_post_prints_figures(tmp_path, capsys):
     assert column.main(["post", str(tmp_path)]) == 0
     printed = capsys.readouterr().out
     values = dict(line.split(" = ") for line in printed.splitlines())
-    assert list(values) == ["split_mv", "t_wl_sae_ns", "i_cell_ua", "reads_ok"]
+    assert list(values) == ["split_mv", "t_wl_sae_ns", "swing_mv", "i_cell_ua", "reads_ok"]
     assert float(values["split_mv"]) == pytest.approx(600, abs=5)
     assert values["reads_ok"] == "3"

@@ -20,9 +20,9 @@ XAXB VDD WL QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 .subckt replica_sae RWL RPRE_B SAE DONE VDD VSS
 
 * REPLICA COLUMN
-* Eight active cells (XR0 to XR7) bring RBL to the DONE detector's trip point about 40 ps after
-* RWL at tt, so the wordline closes while the low bitline is still near mid-rail. The idle cells
-* keep Q at VSS too, so their leakage never holds RBL up through a long read clock.
+* Eight active cells (XR0 to XR7) pull RBL through the DONE detector's trip point fast enough
+* that the wordline gates, not the replica, set the bitline swing. The idle cells keep Q at VSS
+* too, so their leakage never holds RBL up through a long read clock.
 XR0 RBL RWL VDD VSS replica_cell
 XR1 RBL RWL VDD VSS replica_cell
 XR2 RBL RWL VDD VSS replica_cell
@@ -68,10 +68,10 @@ XSE2P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.5
 
 * DONE DETECTOR
 * One skewed inverter from RBL straight onto the DONE line, trip point 1.01 V at tt (1.05 V at
-* fs, 0.71 V at sf), so DONE rises about 50 ps after the wordline at tt and the wordline gates'
-* own delay sets how far the bitline falls. With DONE two stages behind the SAE detector it rose
-* 0.2 ns after the wordline, and every read swung a bitline the whole supply. DONE falls slowly through the narrow NMOS once
-* RBL is precharged, which only delays the release of the wordline gates in the clock's low phase.
+* fs, 0.71 V at sf). DONE rises about 50 ps after the wordline at tt, against 0.2 ns when it
+* came two stages after the SAE detector, and the low bitline swings about 1.0 V instead of the
+* whole supply. DONE falls slowly through the narrow NMOS once RBL is precharged, which only
+* delays the release of the wordline gates in the clock's low phase.
 XDONEN DONE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDONEP DONE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends replica_sae

@@ -15,6 +15,8 @@ FIRST_EDGE_NS = 10.0  # cycle 0 is idle, accesses start at cycle 1
 RESET_END_NS = 3.0
 INPUT_CHANGE_NS = 2.5  # inputs move this long after a rising edge, while CLK is high
 SAMPLE_BEFORE_NS = 0.2
+PRECHARGE_OFF_V = 0.45  # PRE_B this close to VDD: precharge and equaliser PMOS off
+LINE_OPEN_FRACTION = 0.2  # a wordline, RWL or WEN above this share of VDD is open
 RAW_NAME = "macro.raw"
 READS_NAME = "macro_reads.txt"
 
@@ -175,8 +177,30 @@ def _held(time, q, start, stop, word, vdd):
     return True
 
 
+def _first_between(times, start, stop):
+    found = times[(times >= start) & (times < stop)]
+    return float(found[0]) if len(found) else None
+
+
+def precharge_lead(time, vdd, pre_b, lines, start, stop):
+    """Time from PRE_B reaching VDD - PRECHARGE_OFF_V to the first line reaching
+    LINE_OPEN_FRACTION of VDD, in one access from start to stop (s). Negative where a line opens
+    while precharge still conducts."""
+    opens = [_first_between(crossings(time, line, LINE_OPEN_FRACTION * vdd, rising=True), start, stop)
+             for line in lines]
+    opens = [when for when in opens if when is not None]
+    if not opens:
+        raise BenchError(f"no wordline, RWL or WEN opens in the access at {start * 1e9:.1f} ns")
+    released = _first_between(crossings(time, pre_b, vdd - PRECHARGE_OFF_V, rising=True),
+                              start - 0.5 * PERIOD_NS * 1e-9, stop)
+    if released is None:
+        raise BenchError(f"PRE_B does not rise in the access at {start * 1e9:.1f} ns")
+    return min(opens) - released
+
+
 def figures(plot, cycles=None):
-    """words_ok, t_access_ns, split_mv, e_read_pj and e_write_pj of one run."""
+    """words_ok, t_access_ns with its three terms, split_mv, precharge_lead_ps, e_read_pj and
+    e_write_pj of one run."""
     cycles = pattern() if cycles is None else cycles
     time, vdd, edges = _clock(plot)
     sae = plot["v(xdut.sae)"]
@@ -191,6 +215,9 @@ def figures(plot, cycles=None):
         raise BenchError("the run stops before the last access ends")
     access_edges = edges[1:]
     sae_rises = crossings(time, sae, vdd / 2, rising=True)
+    pre_b = plot["v(xdut.pre_b)"]
+    wordlines = [plot[f"v(xdut.wl{row})"] for row in range(WORDS)]
+    lines = wordlines + [plot["v(xdut.rwl)"], plot["v(xdut.wen)"]]
 
     def energy(start, stop):
         window = (time >= start) & (time <= stop)
@@ -198,6 +225,8 @@ def figures(plot, cycles=None):
 
     words_ok = 0
     access = []
+    terms = []
+    leads = []
     splits = []
     energies = []
     write_energies = []
@@ -206,6 +235,7 @@ def figures(plot, cycles=None):
     for index, (operation, word, expected) in enumerate(cycles):
         start = access_edges[index]
         stop = start + PERIOD_NS * 1e-9
+        leads.append(precharge_lead(time, vdd, pre_b, lines, start, stop))
         if operation != "read":
             write_energies.append(energy(start, stop))
             continue
@@ -225,12 +255,18 @@ def figures(plot, cycles=None):
             moves = moves[(moves > start) & (moves < stop)]
             if len(moves):
                 latest = max(latest or 0.0, moves[0] - start)
-        if latest is not None:
-            access.append(latest)
-
         fired = sae_rises[(sae_rises > start) & (sae_rises < stop)]
         split = _least_split(plot, time, fired[0]) if len(fired) else 0.0
         splits.append(split)
+
+        # access terms: CLK to the selected wordline, wordline to SAE, SAE to the last Q
+        if latest is not None:
+            access.append(latest)
+            opened = _first_between(crossings(time, wordlines[word], vdd / 2, rising=True), start, stop)
+            if opened is None or not len(fired):
+                terms.append(None)
+            else:
+                terms.append((opened - start, fired[0] - opened, start + latest - fired[0]))
 
         energies.append(energy(start, stop))
         records.append((index, word, expected, read, ok, latest, split, energies[-1]))
@@ -238,10 +274,18 @@ def figures(plot, cycles=None):
 
     if not access:
         raise BenchError("no read moved Q, so no access time")
+    worst = int(np.argmax(access))
+    if terms[worst] is None:
+        raise BenchError("the slowest read has no wordline or SAE edge, so no access terms")
+    clk_wl, wl_sae, sae_q = terms[worst]
     return {
         "words_ok": words_ok,
         "t_access_ns": max(access) * 1e9,
+        "t_clk_wl_ns": clk_wl * 1e9,
+        "t_wl_sae_ns": wl_sae * 1e9,
+        "t_sae_q_ns": sae_q * 1e9,
         "split_mv": min(splits) * 1e3,
+        "precharge_lead_ps": min(leads) * 1e12,
         "e_read_pj": max(energies) * 1e12,
         "e_write_pj": max(write_energies) * 1e12,
     }, records
@@ -323,6 +367,10 @@ def post(folder):
                          f"{split * 1e3:.1f} {energy * 1e12:.3f}\n")
     print(f"words_ok = {values['words_ok']}")
     print(f"t_access_ns = {values['t_access_ns']:.4f}")
+    print(f"t_clk_wl_ns = {values['t_clk_wl_ns']:.4f}")
+    print(f"t_wl_sae_ns = {values['t_wl_sae_ns']:.4f}")
+    print(f"t_sae_q_ns = {values['t_sae_q_ns']:.4f}")
+    print(f"precharge_lead_ps = {values['precharge_lead_ps']:.1f}")
     print(f"split_mv = {values['split_mv']:.2f}")
     print(f"e_read_pj = {values['e_read_pj']:.4f}")
     print(f"e_write_pj = {values['e_write_pj']:.4f}")

@@ -5,7 +5,7 @@ CTRL := build/ctrl
 # A whole-macro run holds about 2.7 GB, so the jobs are limited by memory as well as cores.
 SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(gb // 3.5))))")
 
-.PHONY: all build ctrl generated tables macro-tt yield-check yield-record test pytest signoff clean
+.PHONY: all build ctrl generated tables macro-tt energy-split yield-check yield-record test pytest signoff clean
 
 all: build macro-tt
 
@@ -42,6 +42,14 @@ tables:
 # BENCHES
 macro-tt: build
 	signoff sim signoff/sram16x16.toml macro --corner tt
+
+# Read energy by block at tt: a scratch copy of the macro bench with one supply a block, on the
+# col_slice4 that a column bench run extracts.
+ENERGY_RUNS := build/energy_split
+energy-split: build
+	signoff sim signoff/sram16x16.toml column --corner tt --out $(ENERGY_RUNS)/column
+	$(PYTHON) -m gulf_sense.energy run $(ENERGY_RUNS)/macro \
+	  --cells $(ENERGY_RUNS)/column/spec/column/tt/cells.spice
 
 # The 40-sample offset set at every corner on the extracted col_slice4, then the reduced-split
 # reads against the yield prediction. The record goes to doc/yield_check.txt; a corner whose

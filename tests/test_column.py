@@ -79,6 +79,22 @@ def test_swing_of_a_wordline_closed_early(tmp_path):
     assert values["swing_mv"] == pytest.approx(900, abs=1)
 
 
+def clamped(floors):
+    """Reads whose low bitline stops at the given floors (V), one a read."""
+    signals = vectors()
+    for (name, start), floor in zip((("v(bl0)", 1e-9), ("v(blb0)", 6e-9), ("v(bl0)", 11e-9)), floors):
+        window = (TIME >= start) & (TIME < start + 5e-9)
+        signals[name][window] = np.maximum(signals[name][window], floor)
+    return signals
+
+
+@pytest.mark.parametrize("floors", [(0.9, 1.2, 1.5), (1.5, 1.2, 0.9), (1.2, 0.9, 1.5)])
+def test_largest_swing_in_any_order(tmp_path, floors):
+    path = tmp_path / column.RAW_NAME
+    rawfile.write(path, clamped(floors))
+    assert column.figures(raw.read_last(path))["swing_mv"] == pytest.approx(900, abs=1)
+
+
 def test_least_split_and_latest_delay_in_both_orders(tmp_path):
     first = figures(tmp_path, delays=(0.2e-9, 0.4e-9, 0.3e-9), slopes=(1e9, 3e9, 2e9))
     second = figures(tmp_path, delays=(0.4e-9, 0.2e-9, 0.3e-9), slopes=(3e9, 1e9, 2e9))

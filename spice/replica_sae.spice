@@ -69,9 +69,11 @@ XSE2P SAE SEB VDD VDD sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.5
 * DONE DETECTOR
 * One skewed inverter from RBL straight onto the DONE line, trip point 1.01 V at tt (1.05 V at
 * fs, 0.71 V at sf). DONE rises about 50 ps after the wordline at tt, against 0.2 ns when it
-* came two stages after the SAE detector, and the low bitline swings about 1.0 V instead of the
-* whole supply. DONE falls slowly through the narrow NMOS once RBL is precharged, which only
-* delays the release of the wordline gates in the clock's low phase.
+* came two stages after the SAE detector, and the low bitline swings about 1.0 V in the column
+* bench and 1.2 V in the macro instead of the whole supply. Wider devices here or a larger done
+* inverter close the wordline only slightly earlier, because the and3_4 gate sets most of the
+* loop, and their own capacitance costs more than the bitlines give back. DONE falls with SAE
+* once RBL is precharged, 0.6 to 1.3 ns after the clock falls.
 XDONEN DONE RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDONEP DONE RBL VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends replica_sae

@@ -27,7 +27,8 @@ XDONE_INV DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_2
 XWL0 SELECT0 CLOCK DONE_N VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
 XWL1 SELECT1 CLOCK DONE_N VSS VSS VDD VDD WL1 sky130_fd_sc_hd__and3_4
 XRWL READ_ENABLE CLOCK DONE_N VSS VSS VDD VDD RWL sky130_fd_sc_hd__and3_4
-XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__o21a_4
+XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRECHARGE_N sky130_fd_sc_hd__o21ai_4
+XPRE_DRIVER PRECHARGE_N VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_16
 XRPRE READ_ENABLE CLOCK VSS VSS VDD VDD RPRE_B sky130_fd_sc_hd__and2_2
 * the rest of the sequencer's clock fan-out: 14 wordline gates, the write and data gates and
 * six input latches (about 51 fF of pins)

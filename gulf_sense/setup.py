@@ -10,7 +10,6 @@ from gulf_sense.macro import crossings
 
 RAW_NAME = "setup.raw"
 ROWS = 16
-PERIOD = 10e-9
 
 # The accesses of benches/setup.sp, one a rising edge: (address, write, data)
 ACCESSES = (
@@ -38,14 +37,14 @@ def _edges(time, signal, vdd):
                                    crossings(time, signal, vdd / 2, rising=False)]))
 
 
-def _pin_timing(plot, time, vdd, clock):
+def _pin_timing(plot, time, vdd, clock, period):
     """The largest setup and hold that any input pin had at any later edge (s)."""
     setups, holds = [], []
     for name in INPUTS:
         edges = _edges(time, plot[f"v({name})"], vdd)
         for edge in clock[1:]:
-            before = edges[(edges > edge - PERIOD / 2) & (edges < edge)]
-            after = edges[(edges > edge) & (edges < edge + PERIOD / 2)]
+            before = edges[(edges > edge - period / 2) & (edges < edge)]
+            after = edges[(edges > edge) & (edges < edge + period / 2)]
             setups += list(edge - before)
             holds += list(after - edge)
     if not setups or not holds:
@@ -53,12 +52,12 @@ def _pin_timing(plot, time, vdd, clock):
     return max(setups), max(holds)
 
 
-def _access(plot, time, vdd, edge, access):
+def _access(plot, time, vdd, edge, access, period):
     """Clock-to-line delays, the highest unselected line and whether the access worked."""
     address, write, data = access
-    window = (time > edge - WINDOW_START) & (time < edge + PERIOD - WINDOW_START)
+    window = (time > edge - WINDOW_START) & (time < edge + period - WINDOW_START)
     selected = plot[f"v(wl{address})"]
-    rise = _first(crossings(time, selected, vdd / 2, rising=True), edge, edge + PERIOD / 2)
+    rise = _first(crossings(time, selected, vdd / 2, rising=True), edge, edge + period / 2)
     worked = rise is not None and selected[window].max() >= SELECTED_LEVEL * vdd
 
     idle = [plot[f"v(wl{row})"] for row in range(ROWS) if row != address]
@@ -66,10 +65,10 @@ def _access(plot, time, vdd, edge, access):
     highest = max(float(line[window].max()) for line in idle)
 
     enable = plot["v(wen)"] if write else plot["v(rwl)"]
-    enable_rise = _first(crossings(time, enable, vdd / 2, rising=True), edge, edge + PERIOD / 2)
+    enable_rise = _first(crossings(time, enable, vdd / 2, rising=True), edge, edge + period / 2)
     worked = worked and enable_rise is not None
     if write and enable_rise is not None:
-        fall = _first(crossings(time, enable, vdd / 2, rising=False), enable_rise, edge + PERIOD)
+        fall = _first(crossings(time, enable, vdd / 2, rising=False), enable_rise, edge + period)
         if fall is None:
             raise BenchError(f"WEN does not fall after the edge at {edge * 1e9:.2f} ns")
         held = (time >= enable_rise) & (time <= fall)
@@ -93,7 +92,8 @@ def figures(plot):
     clock = crossings(time, plot["v(clk)"], vdd / 2, rising=True)
     if len(clock) != len(ACCESSES):
         raise BenchError(f"{len(clock)} rising clock edges, the bench has {len(ACCESSES)}")
-    if time[-1] < clock[-1] + PERIOD - WINDOW_START:
+    period = float(np.median(np.diff(clock)))
+    if time[-1] < clock[-1] + period - WINDOW_START:
         raise BenchError("the run stops before the last access ends")
 
     # nothing may rise before the first edge, while reset ends and the first inputs settle
@@ -103,7 +103,7 @@ def figures(plot):
 
     reference, lateness, worked = None, [], 0
     for index, (edge, access) in enumerate(zip(clock, ACCESSES)):
-        delays, peak, ok = _access(plot, time, vdd, edge, access)
+        delays, peak, ok = _access(plot, time, vdd, edge, access, period)
         highest.append(peak)
         worked += ok
         if index == 0:
@@ -114,7 +114,7 @@ def figures(plot):
         for name, delay in delays.items():
             if delay is not None:
                 lateness.append(delay - reference[name])
-    setup, hold = _pin_timing(plot, time, vdd, clock)
+    setup, hold = _pin_timing(plot, time, vdd, clock, period)
     return {
         "glitch_pct": max(highest) / vdd * 100,
         "wl_late_ps": max(lateness) * 1e12,

@@ -111,6 +111,19 @@ def test_wider_input_timing_is_reported(tmp_path):
     assert values["hold_ns"] == pytest.approx(0.4, abs=0.005)
 
 
+def test_period_follows_the_clock(tmp_path):
+    # the clean run at twice the speed: a 5 ns cycle with every time halved
+    data = vectors(glitches=((7, 1, 0.3),))
+    data["time"] = TIME / 2
+    path = tmp_path / setup.RAW_NAME
+    rawfile.write(path, data)
+    values = setup.figures(raw.read_last(path))
+    assert values["accesses_ok"] == 10
+    assert values["glitch_pct"] == pytest.approx(30, abs=0.5)
+    assert values["setup_ns"] == pytest.approx(1.25, abs=0.005)
+    assert values["hold_ns"] == pytest.approx(0.5, abs=0.005)
+
+
 def test_missing_edges_fail(tmp_path):
     path = tmp_path / setup.RAW_NAME
     data = vectors()

@@ -24,15 +24,16 @@ XDRIVE_SEL1 SELECT1_S VSS VSS VDD VDD SELECT1 sky130_fd_sc_hd__buf_2
 * The sequencer's own cells for the clock, DONE, precharge and the two wordlines of the column
 XCLOCK CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
 XDONE_INV DONE VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_2
-XWL0 SELECT0 CLOCK DONE_N VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
-XWL1 SELECT1 CLOCK DONE_N VSS VSS VDD VDD WL1 sky130_fd_sc_hd__and3_4
-XRWL READ_ENABLE CLOCK DONE_N VSS VSS VDD VDD RWL sky130_fd_sc_hd__and3_4
+XWL0 SELECT0 DONE_N CLOCK VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
+XWL1 SELECT1 DONE_N CLOCK VSS VSS VDD VDD WL1 sky130_fd_sc_hd__and3_4
+XRWL READ_ENABLE DONE_N CLOCK VSS VSS VDD VDD RWL sky130_fd_sc_hd__and3_4
 XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRECHARGE_N sky130_fd_sc_hd__o21ai_4
 XPRE_DRIVER PRECHARGE_N VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_16
 XRPRE READ_ENABLE CLOCK VSS VSS VDD VDD RPRE_B sky130_fd_sc_hd__and2_2
-* the rest of the sequencer's clock fan-out: 14 wordline gates, the write and data gates and
-* six input latches (about 51 fF of pins)
-CCLOCK CLOCK VSS 51f
+* the rest of the sequencer's clock fan-out: 14 wordline gates, the write gate and six input
+* latches (about 47 fF of pins), and the data gate on CLK itself
+CCLOCK CLOCK VSS 47f
+CCLK CLK VSS 4.4f
 * 14 more wordline gates on DONE_N
 CDONE_N DONE_N VSS 34f
 

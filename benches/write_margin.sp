@@ -24,12 +24,14 @@ XDRIVE_DW3 DATA_S VSS VSS VDD VDD DW3 sky130_fd_sc_hd__buf_2
 * DONE stays low in a write, since the replica precharge holds RBL high.
 XCLOCK CLK VSS VSS VDD VDD CLOCK sky130_fd_sc_hd__clkbuf_8
 XDONE_INV VSS VSS VSS VDD VDD DONE_N sky130_fd_sc_hd__inv_2
-XWL0 SELECT0 CLOCK DONE_N VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
-XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__o21a_4
+XWL0 SELECT0 DONE_N CLOCK VSS VSS VDD VDD WL0 sky130_fd_sc_hd__and3_4
+XPRE CLK CLOCK ENABLE VSS VSS VDD VDD PRECHARGE_N sky130_fd_sc_hd__o21ai_4
+XPRE_DRIVER PRECHARGE_N VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__inv_16
 XWRITE WRITE_ENABLE CLOCK VSS VSS VDD VDD WEN sky130_fd_sc_hd__and2_4
-* the rest of the sequencer's clock fan-out: 16 wordline gates, the replica and data gates and
-* six input latches (about 54 fF of pins)
-CCLOCK CLOCK VSS 54f
+* the rest of the sequencer's clock fan-out: 15 wordline gates, the RWL and replica precharge
+* gates and six input latches (about 51 fF of pins), and the data gate on CLK itself
+CCLOCK CLOCK VSS 51f
+CCLK CLK VSS 4.4f
 
 * WORDLINE
 * The macro's 2 fF from the sequencer to the array, then the row line at the 3.5 um column

@@ -12,6 +12,7 @@ RAMP = 100e-12
 PRE_B_NS = 0.2
 LINE_NS = 0.5
 FIRE_NS = 1.5
+PERIOD = macro.PERIOD_NS * 1e-9
 
 
 def ramp(time, rise, fall):
@@ -35,8 +36,8 @@ def ideal_run(access=None, split=None, current=None, flip_during_write=None, wro
     stop = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (len(cycles) + 1) + extra_ns) * 1e-9
     time = np.arange(0, stop + STEP / 2, STEP)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
-    phase = (time - macro.FIRST_EDGE_NS * 1e-9) % (macro.PERIOD_NS * 1e-9)
-    clock = np.where((time >= macro.FIRST_EDGE_NS * 1e-9 - STEP / 2) & (phase < 5e-9), VDD, 0.0)
+    phase = (time - macro.FIRST_EDGE_NS * 1e-9) % PERIOD
+    clock = np.where((time >= macro.FIRST_EDGE_NS * 1e-9 - STEP / 2) & (phase < PERIOD / 2), VDD, 0.0)
     vectors["v(clk)"] = clock
     q = np.zeros((16, len(time)))
     sae = np.zeros_like(time)
@@ -48,25 +49,25 @@ def ideal_run(access=None, split=None, current=None, flip_during_write=None, wro
     for index, (operation, word, value) in enumerate(cycles):
         edge = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 1)) * 1e-9
         fire = edge + FIRE_NS * 1e-9
-        precharge += ramp(time, edge + pre_b.get(index, PRE_B_NS) * 1e-9, edge + 5e-9)
-        close = fire if operation == "read" else edge + 5e-9
+        precharge += ramp(time, edge + pre_b.get(index, PRE_B_NS) * 1e-9, edge + PERIOD / 2)
+        close = fire if operation == "read" else edge + PERIOD / 2
         lines[f"wl{word}"] += ramp(time, edge + wordline.get(index, LINE_NS) * 1e-9, close)
         if operation != "read":
             lines["wen"] += ramp(time, edge + write_enable.get(index, LINE_NS) * 1e-9, close)
-            supply[(time >= edge) & (time < edge + 10e-9)] = -current.get(index, 50e-6)
+            supply[(time >= edge) & (time < edge + PERIOD)] = -current.get(index, 50e-6)
             continue
         lines["rwl"] += ramp(time, edge + replica.get(index, LINE_NS) * 1e-9, close)
         if wrong_read == index:
             value ^= 0x0100
-        sae[(time >= fire) & (time < edge + 5e-9)] = VDD
+        sae[(time >= fire) & (time < edge + PERIOD / 2)] = VDD
         for bit in range(16):
             dv = split.get((index, bit), 0.2)
             low = bitline if not (value >> bit) & 1 else bitline_bar
-            window = (time >= fire - 0.5e-9) & (time < edge + 5e-9)
+            window = (time >= fire - 0.5e-9) & (time < edge + PERIOD / 2)
             low[bit][window] = VDD - dv
             settle = edge + access.get((index, bit), 1.8e-9)
             q[bit][time >= settle] = VDD if (value >> bit) & 1 else 0.0
-        supply[(time >= edge) & (time < edge + 10e-9)] = -current.get(index, 100e-6)
+        supply[(time >= edge) & (time < edge + PERIOD)] = -current.get(index, 100e-6)
     if flip_during_write is not None:
         index, bit = flip_during_write
         edge = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 2)) * 1e-9
@@ -131,8 +132,8 @@ def test_ideal_macro(tmp_path):
     assert values["t_wl_sae_ns"] == pytest.approx(FIRE_NS - LINE_NS - 0.05, abs=0.02)
     assert values["t_sae_q_ns"] == pytest.approx(1.8 - FIRE_NS, abs=0.02)
     assert values["split_mv"] == pytest.approx(200, abs=1)
-    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
-    assert values["e_write_pj"] == pytest.approx(50e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * PERIOD * 1e12, rel=0.01)
+    assert values["e_write_pj"] == pytest.approx(50e-6 * VDD * PERIOD * 1e12, rel=0.01)
 
 
 def first_write():
@@ -146,8 +147,8 @@ def last_write():
 @pytest.mark.parametrize("which", [first_write, last_write])
 def test_worst_write_found_wherever_it_is(tmp_path, which):
     values = run_figures(tmp_path, current={which(): 400e-6})
-    assert values["e_write_pj"] == pytest.approx(400e-6 * VDD * 10e-9 * 1e12, rel=0.01)
-    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["e_write_pj"] == pytest.approx(400e-6 * VDD * PERIOD * 1e12, rel=0.01)
+    assert values["e_read_pj"] == pytest.approx(100e-6 * VDD * PERIOD * 1e12, rel=0.01)
 
 
 @pytest.mark.parametrize("which", [first_read, last_read])
@@ -157,7 +158,7 @@ def test_worst_case_found_wherever_it_is(tmp_path, which):
                          current={index: 300e-6})
     assert values["t_access_ns"] == pytest.approx(2.6, abs=0.03)
     assert values["split_mv"] == pytest.approx(95, abs=1)
-    assert values["e_read_pj"] == pytest.approx(300e-6 * VDD * 10e-9 * 1e12, rel=0.01)
+    assert values["e_read_pj"] == pytest.approx(300e-6 * VDD * PERIOD * 1e12, rel=0.01)
 
 
 def test_q_disturbed_by_following_write_is_not_counted(tmp_path):

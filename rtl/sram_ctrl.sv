@@ -90,7 +90,8 @@ module sram_ctrl (
 
   // WORDLINE GATES
   // Each wordline and RWL leaves through one kit gate that sees the buffered clock, so
-  // the clock-to-wordline path is fixed and synthesis cannot rebuild it.
+  // the clock-to-wordline path is fixed and synthesis cannot rebuild it. The clock takes pin C,
+  // the bottom of the NMOS stack, so the lines rise a little later and precharge is off first.
   for (genvar row = 0; row < 16; row++) begin : row_gate
     (* keep *) sky130_fd_sc_hd__and3_4 wordline_gate (
         .A(select[row]), .B(done_n), .C(clock), .X(WL[row])

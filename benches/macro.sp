@@ -1,4 +1,4 @@
-* sram16x16 whole macro, checkerboard and inverse patterns at 100 MHz
+* sram16x16 whole macro, checkerboard and inverse patterns at 200 MHz
 .include ../spice/sram16x16.spice
 .include macro_io.sp
 
@@ -29,7 +29,7 @@ Xdut CLK RST_N EN WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D
 
 .control
 set num_threads=1
-tran 100p 662n
+tran 100p 337n
 write macro.raw
 .endc
 .end

@@ -7,10 +7,10 @@ VSS VSS 0 0
 * TIMING
 * The input sources move skew later than the setup time and skew earlier than the hold time,
 * so that the buffers' unequal loads cannot make the test easier than the datasheet.
-.param period=10n setup_time=2.5n hold_time=1n skew=100p edge=100p
+.param period=5n setup_time=2.5n hold_time=1n skew=100p edge=100p
 
 * INPUTS
-* Rising edges every 10 ns from 10 ns. The first access has its inputs from the start and is the
+* Rising edges every 5 ns from 5 ns. The first access has its inputs from the start and is the
 * reference. Each later access arrives at the setup time, and between accesses the pins hold
 * other values from the hold time on: idle with EN low, which moves the enable path, or another
 * row of the other kind of access, which lights that row if a latch is still open. The data
@@ -223,7 +223,7 @@ Cdw15 DW15 VSS 19.25f
 
 .control
 set num_threads=1
-tran 20p 110n
+tran 20p 55n
 write setup.raw
 .endc
 

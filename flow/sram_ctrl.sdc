@@ -1,5 +1,5 @@
 # CLOCK
-set period 10.0
+set period 5.0
 create_clock -name CLK -period $period [get_ports CLK]
 set_clock_uncertainty -setup 0.1 [get_clocks CLK]
 set_clock_uncertainty -hold 0.05 [get_clocks CLK]

@@ -9,11 +9,11 @@ from gulf_sense import raw
 
 WORDS = 16
 BITS = 16
-PERIOD_NS = 10.0
+PERIOD_NS = 5.0
 EDGE_NS = 0.1
 FIRST_EDGE_NS = 10.0  # cycle 0 is idle, accesses start at cycle 1
 RESET_END_NS = 3.0
-INPUT_CHANGE_NS = 2.5  # inputs move this long after a rising edge, while CLK is high
+INPUT_CHANGE_NS = 1.5  # inputs move this long after a rising edge, while CLK is high
 SAMPLE_BEFORE_NS = 0.2
 PRECHARGE_OFF_V = 0.45  # PRE_B this close to VDD: precharge and equaliser PMOS off
 LINE_OPEN_FRACTION = 0.2  # a wordline, RWL or WEN above this share of VDD is open

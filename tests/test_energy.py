@@ -6,6 +6,7 @@ from tests import rawfile
 
 VDD = 1.8
 STEP = 50e-12
+PERIOD = macro.PERIOD_NS * 1e-9
 CYCLES = [("write", 0, 0x5555), ("read", 0, 0x5555), ("read", 1, 0xAAAA)]
 
 EXTRACTED = """\
@@ -102,12 +103,12 @@ def run(currents, cycles=CYCLES):
     time = np.arange(0, stop + STEP / 2, STEP)
     phase = (time - macro.FIRST_EDGE_NS * 1e-9) % (macro.PERIOD_NS * 1e-9)
     vectors = {"time": time, "v(vdd)": np.full_like(time, VDD),
-               "v(clk)": np.where((time >= macro.FIRST_EDGE_NS * 1e-9 - STEP / 2) & (phase < 5e-9),
+               "v(clk)": np.where((time >= macro.FIRST_EDGE_NS * 1e-9 - STEP / 2) & (phase < PERIOD / 2),
                                   VDD, 0.0)}
     supplies = {net: np.zeros_like(time) for _, net in energy.BLOCKS}
     for index, (operation, _, _) in enumerate(cycles):
         start = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (index + 1)) * 1e-9
-        window = (time > start + STEP / 2) & (time < start + 10e-9 - STEP / 2)
+        window = (time > start + STEP / 2) & (time < start + PERIOD - STEP / 2)
         if operation == "write":
             supplies["VDD_SEQUENCER"][window] = -1e-3
             continue
@@ -128,8 +129,8 @@ def test_known_energy_of_each_block(tmp_path):
     currents = {1: {"VDD_PRECHARGE": 100e-6, "VDD_SENSE": 20e-6, "VDD": 1e-6},
                 2: {"VDD_PRECHARGE": 50e-6, "VDD_QDRIVER": 10e-6}}
     split = split_of(tmp_path, run(currents))
-    # 100 uA for 10 ns at 1.8 V is 1.8 pJ, less the two steps of the edges
-    scale = VDD * (10e-9 - 2 * STEP)
+    # 100 uA for one period at 1.8 V, less the two steps of the edges
+    scale = VDD * (PERIOD - 2 * STEP)
     assert split["precharge and bitlines"] == pytest.approx([100e-6 * scale, 50e-6 * scale], rel=0.02)
     assert split["sense amplifiers"] == pytest.approx([20e-6 * scale, 0], abs=1e-15)
     assert split["Q drivers"] == pytest.approx([0, 10e-6 * scale], abs=1e-15)
@@ -144,9 +145,11 @@ def test_worst_read_is_picked_in_both_orders(tmp_path, hungry):
                 quiet: {"VDD_PRECHARGE": 100e-6, "VDD_REPLICA": 60e-6}}
     printed = energy.report(split_of(tmp_path, run(currents)))
     rows = {line[:24].strip(): line[24:].split() for line in printed.splitlines()[1:-1]}
-    assert float(rows["precharge and bitlines"][1]) == pytest.approx(3.6, rel=0.02)
-    assert float(rows["replica"][1]) == pytest.approx(0.54, rel=0.02)
-    assert float(rows["total"][0]) == pytest.approx((3.6 + 0.54 + 1.8 + 1.08) / 2, rel=0.02)
+    picojoules = VDD * PERIOD * 1e12  # one amp for one period
+    assert float(rows["precharge and bitlines"][1]) == pytest.approx(200e-6 * picojoules, rel=0.02)
+    assert float(rows["replica"][1]) == pytest.approx(30e-6 * picojoules, rel=0.02)
+    mean = (200e-6 + 30e-6 + 100e-6 + 60e-6) / 2 * picojoules
+    assert float(rows["total"][0]) == pytest.approx(mean, rel=0.02)
     assert printed.splitlines()[-1] == f"reads = 2, worst is read {hungry}"
 
 

@@ -10,11 +10,25 @@ module sram16x16_rn_yield #(
 );
   import sram16x16_rn_equations::*;
 
+  // DATA WORDS
+  // xorshift64* with the top 16 bits of its product. The data must not come from $random:
+  // $random and $dist_normal step the same 32-bit congruential generator, and a data stream
+  // seeded beside the offset stream put 2.2 % more wrong bits than Phi into the sf record.
+  localparam logic [63:0] DATA_MIX = 64'h2545_f491_4f6c_dd1d;
+
+  function automatic logic [63:0] data_step(input logic [63:0] state);
+    state ^= state >> 12;
+    state ^= state << 25;
+    state ^= state >> 27;
+    return state;
+  endfunction
+
   // Each read takes a random word and a fresh offset for every bit, as if each read met
   // another amplifier of the population that the offset set samples.
   initial begin : reads
     integer      seed;
-    integer      data_seed;
+    logic [63:0] data_state;
+    logic [63:0] product;
     integer      wrong_bits;
     integer      wrong_words;
     integer      ones;
@@ -24,12 +38,14 @@ module sram16x16_rn_yield #(
     real         signed_split;
 
     seed        = SEED;
-    data_seed   = SEED + 7919;
+    data_state  = {32'h9e37_79b9, SEED[31:0]};
     wrong_bits  = 0;
     wrong_words = 0;
     ones        = 0;
     for (int read = 0; read < READS; read++) begin
-      word  = $random(data_seed);
+      data_state = data_step(data_state);
+      product    = data_state * DATA_MIX;
+      word       = product[63:48];
       wrong = 1'b0;
       for (int bit_index = 0; bit_index < 16; bit_index++) begin
         offset_draw(seed, OFFSET_MEAN, OFFSET_SIGMA, v_os);

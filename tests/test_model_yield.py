@@ -99,3 +99,27 @@ def test_record_names_a_missing_corner(tmp_path):
     text, status = model_yield.record(model_yield.Path.cwd(), offsets, tmp_path, ["ss"], 10, tmp_path / "work")
     assert status == 1
     assert "error = " in text
+
+
+def xorshift_ones(seed, reads):
+    """Ones in the yield loop's data words: xorshift64*, top 16 bits of the product."""
+    mask = (1 << 64) - 1
+    state = (0x9E3779B9 << 32) | (seed & 0xFFFFFFFF)
+    ones = 0
+    for _ in range(reads):
+        state ^= state >> 12
+        state = (state ^ (state << 25)) & mask
+        state ^= state >> 27
+        ones += bin(((state * 0x2545F4914F6CDD1D) & mask) >> 48).count("1")
+    return ones
+
+
+@needs_icarus
+@pytest.mark.parametrize("seed", [5, 551795135])
+def test_data_words_come_from_their_own_generator(tmp_path, seed):
+    counts = model_yield.run_reads(model_yield.Path.cwd(), tmp_path / "a", 10.0, 0.0, 8.0, 3000, seed)
+    assert counts["ones"] == xorshift_ones(seed, 3000)
+    # the offset draws leave the data alone
+    wider = model_yield.run_reads(model_yield.Path.cwd(), tmp_path / "b", 10.0, 5.0, 30.0, 3000, seed)
+    assert wider["ones"] == counts["ones"]
+    assert wider["wrong_bits"] != counts["wrong_bits"]

@@ -342,6 +342,58 @@ def latch_parameters(splits_mv, delays):
     return {"tau_ns": float(tau), "dv_out_mv": dv_out, "t_q_ns": t_q}
 
 
+# SAE TO Q PATH
+
+# Nodes of one sense amplifier from SAE to Q, for a read of 1 and a read of 0. A read of 1
+# pulls BLB and OUTB down and sets the SR latch through HOLD_Q; a read of 0 resets it.
+PATH_NODES = {
+    1: ("outb", "outb_low", "set_b", "hold_qb"),
+    0: ("out", "out_low", "reset_b", "hold_qb"),
+}
+PATH_TERMS = ("latch", "sensing", "gate", "sr_latch", "q_driver")
+
+
+def sae_q_terms(time, vdd, signals, start, stop, expected):
+    """SAE to Q of one read split at the 50 % points of its stages (s).
+
+    signals maps sae, out, outb, out_low, outb_low, set_b, reset_b, hold_qb and q to waveforms.
+    Returns each term of PATH_TERMS, their sum as sae_q, and sae_rise (10 to 90 %) and sae_b
+    (SAE to its local inverse) beside them.
+    """
+    if expected not in PATH_NODES:
+        raise BenchError(f"expected read {expected!r}, not 0 or 1")
+    missing = [name for name in ("sae", "sae_b", "out", "outb", "out_low", "outb_low", "set_b", "reset_b",
+                                 "hold_qb", "q") if name not in signals]
+    if missing:
+        raise BenchError(f"no waveform for {', '.join(missing)}")
+
+    def first(name, rising, after, level=0.5):
+        edges = crossings(time, signals[name], level * vdd, rising)
+        edges = edges[(edges > after) & (edges < stop)]
+        if not len(edges):
+            raise BenchError(f"{name} does not {'rise' if rising else 'fall'} between "
+                             f"{after * 1e9:.3f} and {stop * 1e9:.3f} ns")
+        return float(edges[0])
+
+    fire = first("sae", True, start)
+    rise_start = first("sae", True, start, 0.1)
+    rise_end = first("sae", True, rise_start, 0.9)
+    output, sensing, gate, hold = PATH_NODES[expected]
+    stages = [fire,
+              first(output, False, fire),
+              None, None, None, None]
+    stages[2] = first(sensing, True, stages[1])
+    stages[3] = first(gate, False, stages[2])
+    # HOLD_QB falls for a 1 and rises for a 0, and Q follows it inverted
+    stages[4] = first(hold, not expected, stages[3])
+    stages[5] = first("q", bool(expected), stages[4])
+    terms = {name: stages[index + 1] - stages[index] for index, name in enumerate(PATH_TERMS)}
+    terms["sae_q"] = stages[-1] - fire
+    terms["sae_rise"] = rise_end - rise_start
+    terms["sae_b"] = first("sae_b", False, start) - fire
+    return terms
+
+
 # REFERENCE
 
 def reference_access(plot):
@@ -479,12 +531,40 @@ def bench(root, folder, header, netlist, vdd):
     return figures
 
 
+def column_path(plot, prefix):
+    """SAE to Q terms of the column bench's reads of 1 and 0 (the second and third)."""
+    time = plot["time"]
+    vdd = float(np.median(plot["v(vdd)"]))
+    signals = {"sae": plot["v(sae)"], "q": plot["v(q0)"]}
+    for name in ("sae_b", "out", "outb", "out_low", "outb_low", "set_b", "reset_b", "hold_qb"):
+        signals[name] = plot[f"v({prefix}{name})"]
+    return {expected: sae_q_terms(time, vdd, signals, start * 1e-9, stop * 1e-9, expected)
+            for _, expected, start, stop in column.READS[1:]}
+
+
+def _print_path(path, prefix):
+    try:
+        reads = column_path(_read(Path(path)), prefix)
+    except (BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for expected, terms in reads.items():
+        for name, value in terms.items():
+            print(f"read{expected}_{name}_ps = {value * 1e12:.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m gulf_sense.model")
     sub = parser.add_subparsers(dest="command", required=True)
     run = sub.add_parser("bench", help="block runs, the model and the transistor reference at one corner")
     run.add_argument("--root", default=os.getcwd(), help="project root")
+    path = sub.add_parser("path", help="SAE to Q terms of slice 0 in a column run that saved its nodes")
+    path.add_argument("raw")
+    path.add_argument("--prefix", default="xslice.xs0_xsa_", help="slice-0 node prefix in the raw file")
     args = parser.parse_args(argv)
+    if args.command == "path":
+        return _print_path(args.raw, args.prefix)
     try:
         settings = {name: os.environ.get(f"SIGNOFF_{name}") for name in ("DIR", "HEADER", "NETLIST", "VDD")}
         missing = [name for name, value in settings.items() if not value]

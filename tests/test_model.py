@@ -262,3 +262,105 @@ def test_model_compile_failure_fails(tmp_path):
     (root / "model/sram16x16_rn.sv").write_text("module garbled(;\n")
     with pytest.raises(model.BenchError):
         model.run_model(root, tmp_path / "run", PARAMETERS)
+
+
+# SAE TO Q PATH
+
+PATH_DELAYS = {"latch": 200e-12, "sensing": 60e-12, "gate": 40e-12, "sr_latch": 90e-12, "q_driver": 70e-12}
+
+
+def path_signals(expected, delays=PATH_DELAYS, fire=2e-9):
+    """One read with SAE at 50 % at fire and each stage 50 % after the one before."""
+    time = np.arange(0, fire + 2e-9 + STEP / 2, STEP)
+    width = 40e-12
+
+    def edge(at, rising):
+        level = ramp(time, at - width / 2, 0, VDD, width)
+        return level if rising else VDD - level
+
+    signals = {"sae": edge(fire, True), "sae_b": edge(fire + 30e-12, False)}
+    losing, winning = ("outb", "out") if expected else ("out", "outb")
+    at = fire + delays["latch"]
+    signals[losing] = edge(at, False)
+    signals[winning] = np.full_like(time, VDD)
+    sensing = "outb_low" if expected else "out_low"
+    at += delays["sensing"]
+    signals[sensing] = edge(at, True)
+    signals["out_low" if expected else "outb_low"] = np.zeros_like(time)
+    gate, other = ("set_b", "reset_b") if expected else ("reset_b", "set_b")
+    at += delays["gate"]
+    signals[gate] = edge(at, False)
+    signals[other] = np.full_like(time, VDD)
+    at += delays["sr_latch"]
+    signals["hold_qb"] = edge(at, not expected)
+    at += delays["q_driver"]
+    signals["q"] = edge(at, bool(expected))
+    return time, signals
+
+
+@pytest.mark.parametrize("expected", [1, 0])
+def test_sae_q_terms_known_answer(expected):
+    time, signals = path_signals(expected)
+    terms = model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, expected)
+    for name, delay in PATH_DELAYS.items():
+        assert terms[name] == pytest.approx(delay, abs=1e-12)
+    assert terms["sae_q"] == pytest.approx(sum(PATH_DELAYS.values()), abs=1e-12)
+    assert terms["sae_b"] == pytest.approx(30e-12, abs=1e-12)
+    assert terms["sae_rise"] == pytest.approx(0.8 * 40e-12, abs=1e-12)
+
+
+def test_sae_q_terms_follow_the_read_of_a_one_not_its_mirror():
+    time, signals = path_signals(1, {**PATH_DELAYS, "latch": 300e-12, "sensing": 20e-12})
+    terms = model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, 1)
+    assert terms["latch"] == pytest.approx(300e-12, abs=1e-12)
+    assert terms["sensing"] == pytest.approx(20e-12, abs=1e-12)
+    with pytest.raises(model.BenchError):
+        model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, 0)
+
+
+def test_sae_q_terms_fail_without_a_node():
+    time, signals = path_signals(0)
+    del signals["hold_qb"]
+    with pytest.raises(model.BenchError):
+        model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, 0)
+
+
+def test_sae_q_terms_fail_when_q_stays():
+    time, signals = path_signals(0)
+    signals["q"] = np.full_like(time, VDD)
+    with pytest.raises(model.BenchError):
+        model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, 0)
+
+
+def test_sae_q_terms_refuse_an_unknown_read():
+    time, signals = path_signals(1)
+    with pytest.raises(model.BenchError):
+        model.sae_q_terms(time, VDD, signals, 1e-9, 4e-9, 2)
+
+
+def column_path_vectors():
+    """The column bench's read of 1 (SAE at 7 ns) and read of 0 (SAE at 12 ns) on slice 0."""
+    time_one, one = path_signals(1, fire=7e-9)
+    time_zero, zero = path_signals(0, delays={**PATH_DELAYS, "q_driver": 110e-12}, fire=12e-9)
+    time = np.arange(0, 13.6e-9 + STEP / 2, STEP)
+    vectors = {"time": time, "v(vdd)": np.full_like(time, VDD)}
+    for name in one:
+        joined = np.where(time < 11e-9, np.interp(time, time_one, one[name]),
+                          np.interp(time, time_zero, zero[name]))
+        key = {"sae": "v(sae)", "q": "v(q0)"}.get(name, f"v(xslice.xs0_xsa_{name})")
+        vectors[key] = joined
+    return vectors
+
+
+def test_column_path_reads_both_edges(tmp_path):
+    reads = model.column_path(write_read(tmp_path, column_path_vectors()), "xslice.xs0_xsa_")
+    assert reads[1]["q_driver"] == pytest.approx(70e-12, abs=1e-12)
+    assert reads[0]["q_driver"] == pytest.approx(110e-12, abs=1e-12)
+    assert reads[0]["sae_q"] == pytest.approx(sum(PATH_DELAYS.values()) + 40e-12, abs=1e-12)
+
+
+def test_column_path_fails_without_a_saved_node(tmp_path):
+    vectors = column_path_vectors()
+    del vectors["v(xslice.xs0_xsa_set_b)"]
+    with pytest.raises((model.BenchError, raw.RawError)):
+        model.column_path(write_read(tmp_path, vectors), "xslice.xs0_xsa_")

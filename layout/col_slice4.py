@@ -37,7 +37,7 @@ OUT_X = 1.015
 # Stretch lines (y, extra height): every edge above a line moves up by its extra height, which
 # opens the spacing across it without redrawing the rows above.
 STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02),
-           (-26.1, 0.05), (-33.15, 0.02)]
+           (-26.1, 0.05), (-33.15, 0.02), (-33.46, 0.42)]
 
 shapes = {}
 labels = []
@@ -162,6 +162,7 @@ def band(bottom, top, kind):
 
 # COLUMN SLICE
 def slice_devices():
+    global in_place
     # DATA INVERTER
     row(-0.365, -1.11, 0.42, [("DW_B", 0.29), 0.15, ("VDD", 0.29)])
     row(-0.365, -2.23, 0.42, [("DW_B", 0.29), 0.15, ("VSS", 0.29)])
@@ -316,8 +317,12 @@ def slice_devices():
     # SR LATCH
     row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("VSS", 0.53), 0.15,
                                ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
-    row(-1.385, -33.25, 0.42, [("VDD", 0.29), 0.15, ("HOLD_QB", 0.53), 0.15, ("VDD", 0.53), 0.15,
-                               ("HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    # The pfet row grows into the stretch line at -33.46, so it is drawn in final coordinates to
+    # keep its contacts off the line.
+    in_place = True
+    row(-1.385, stretch(-33.25), 0.84, [("VDD", 0.29), 0.15, ("HOLD_QB", 0.53), 0.15, ("VDD", 0.53), 0.15,
+                                        ("HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    in_place = False
     for x in (-1.02, -0.34, 0.34, 1.02):
         link(x, 0.15, -33.25, -32.38)
     box(LI, -0.085, -31.8, 0.085, -30.9)
@@ -328,7 +333,7 @@ def slice_devices():
         pad(side * 0.34, -32.94)
         mcon(side * 0.34, -32.94)
         pad(side * 1.02, -32.94)
-        box(LI, side * 0.765, -33.3, side * 0.595, -32.4)
+        box(LI, side * 0.765, -33.5, side * 0.595, -32.4)
         box(LI, side * 1.325, -32.57, side * 0.595, -32.4)
         box(LI, side * 1.325, -32.57, side * 1.155, -32.2)
 

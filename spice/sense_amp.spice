@@ -68,8 +68,8 @@ XNRSTOUT RESET_B OUT_LOW NRESET VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 XNRSTSAE NRESET SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SR LATCH
-* NAND pair with 0.84 um pfets and series nfets. HOLD_QB carries the Q driver's 3 um of gate,
-* and with 0.42 um pfets the latch took 270 to 300 ps of SAE to Q at ss and sf.
+* NAND pair with 0.84 um pfets and series nfets. HOLD_QB carries the Q driver's gate, and with
+* 0.42 um pfets the latch took 270 to 300 ps of SAE to Q at ss and sf (extracted column bench).
 XPHOLDQ HOLD_Q SET_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XPHOLDQFB HOLD_Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNHOLDQFB HOLD_Q HOLD_QB NHOLDQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -80,7 +80,9 @@ XNHOLDQBFB HOLD_QB HOLD_Q NHOLDQB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XNHOLDQB NHOLDQB RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Q DRIVER
-* drives a dfxtp_1 D pin, 10 fF and 4 fF of wire (about 16 fF) in 0.1 ns at ss
-XPDRV Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNDRV Q HOLD_QB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* drives a dfxtp_1 D pin, 10 fF and 4 fF of wire (about 16 fF). 1.5/0.75 rather than 2/1:
+* the lighter HOLD_QB gives back the energy of the wider SR latch pull-ups, for about 10 ps
+* more of SAE to Q at tt.
+XPDRV Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNDRV Q HOLD_QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 .ends

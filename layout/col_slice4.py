@@ -315,19 +315,30 @@ def slice_devices():
     box(LI, -0.085, -31.0, 0.085, -30.0)
 
     # SR LATCH
-    row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("VSS", 0.53), 0.15,
-                               ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
+    # Only the HOLD_QB pull-down stack and the two set pfets are on the path to Q, so the HOLD_Q
+    # pull-down stack and the two feedback pfets stay at 0.42 um. Each row is one diffusion with
+    # steps at least 0.08 from the nearest gate poly.
+    row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("~VSS", 0.45)])
+    row(-0.265, -31.54, 0.42, [("~VSS", 0.53), 0.15, ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
+    licon_column(0, -32.38, -31.54)
+
     # The pfet row grows into the stretch line at -33.46, so it is drawn in final coordinates to
     # keep its contacts off the line.
     in_place = True
-    row(-1.385, stretch(-33.25), 0.84, [("VDD", 0.29), 0.15, ("HOLD_QB", 0.53), 0.15, ("VDD", 0.53), 0.15,
-                                        ("HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    top = stretch(-33.25)
+    row(-1.385, top, 0.42, [("VDD", 0.29), 0.15, ("~HOLD_QB", 0.53)])
+    row(0.415, top, 0.42, [("~HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    row(-0.865, top, 0.84, [("~HOLD_QB", 0.45), 0.15, ("VDD", 0.53), 0.15, ("~HOLD_Q", 0.45)])
+    for side in (-1, 1):
+        licon_column(side * 0.68, top - 0.84, top)
+        box(LI, side * 1.24 - 0.085, -34.2, side * 1.24 + 0.085, top - 0.3)
     in_place = False
-    for x in (-1.02, -0.34, 0.34, 1.02):
+    for x in (-1.02, -0.34):
         link(x, 0.15, -33.25, -32.38)
+    for x in (0.34, 1.02):
+        link(x, 0.15, -33.25, -31.96)
     box(LI, -0.085, -31.8, 0.085, -30.9)
-    for x in (-1.24, 0, 1.24):
-        box(LI, x - 0.085, -34.2, x + 0.085, -33.5)
+    box(LI, -0.085, -34.2, 0.085, -33.5)
     for side in (-1, 1):
         wire(MET1, [(side * 1.24, -29.91), (side * 1.24, -31.34), (side * 0.34, -31.34), (side * 0.34, -32.94)], 0.23)
         pad(side * 0.34, -32.94)
@@ -335,7 +346,7 @@ def slice_devices():
         pad(side * 1.02, -32.94)
         box(LI, side * 0.765, -33.5, side * 0.595, -32.4)
         box(LI, side * 1.325, -32.57, side * 0.595, -32.4)
-        box(LI, side * 1.325, -32.57, side * 1.155, -32.2)
+        box(LI, side * 1.325, -32.57, side * 1.155, -32.2 if side < 0 else -31.85)
 
     # Cross-coupling: HOLD_QB on met1 below the pads, HOLD_Q on met2 below that
     mcon(1.02, -32.94)

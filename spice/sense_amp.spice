@@ -68,14 +68,16 @@ XNRSTOUT RESET_B OUT_LOW NRESET VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2
 XNRSTSAE NRESET SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SR LATCH
-* NAND pair with 0.84 um pfets and series nfets. HOLD_QB carries the Q driver's gate, and with
-* 0.42 um pfets the latch took 270 to 300 ps of SAE to Q at ss and sf (extracted column bench).
+* NAND pair. With 0.42 um pfets the latch took 270 to 300 ps of SAE to Q at ss and sf
+* (extracted column bench). Only the set pfets and the HOLD_QB pull-down stack are on the path
+* to Q, so they are 0.84 um, and the feedback pfets and the HOLD_Q stack stay at 0.42 um to
+* keep HOLD_QB, HOLD_Q and SET_B light.
 XPHOLDQ HOLD_Q SET_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPHOLDQFB HOLD_Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNHOLDQFB HOLD_Q HOLD_QB NHOLDQ VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNHOLDQ NHOLDQ SET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPHOLDQFB HOLD_Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHOLDQFB HOLD_Q HOLD_QB NHOLDQ VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNHOLDQ NHOLDQ SET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPHOLDQB HOLD_QB RESET_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XPHOLDQBFB HOLD_QB HOLD_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPHOLDQBFB HOLD_QB HOLD_Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNHOLDQBFB HOLD_QB HOLD_Q NHOLDQB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNHOLDQB NHOLDQB RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -82,9 +82,8 @@ XNHOLDQBFB HOLD_QB HOLD_Q NHOLDQB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0
 XNHOLDQB NHOLDQB RESET_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Q DRIVER
-* drives a dfxtp_1 D pin, 10 fF and 4 fF of wire (about 16 fF). 1.5/0.75 rather than 2/1:
-* the lighter HOLD_QB gives back the energy of the wider SR latch pull-ups, for about 10 ps
-* more of SAE to Q at tt.
+* drives a dfxtp_1 D pin, 10 fF and 4 fF of wire (about 16 fF). 1.5/0.75 rather than 2/1
+* keeps HOLD_QB light and gives back read energy, for a Q edge about 10 ps slower at tt.
 XPDRV Q HOLD_QB VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XNDRV Q HOLD_QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 .ends

@@ -37,7 +37,7 @@ OUT_X = 1.015
 # Stretch lines (y, extra height): every edge above a line moves up by its extra height, which
 # opens the spacing across it without redrawing the rows above.
 STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02),
-           (-26.1, 0.05), (-33.15, 0.02)]
+           (-26.1, 0.05), (-33.15, 0.02), (-33.46, 0.42)]
 
 shapes = {}
 labels = []
@@ -162,6 +162,7 @@ def band(bottom, top, kind):
 
 # COLUMN SLICE
 def slice_devices():
+    global in_place
     # DATA INVERTER
     row(-0.365, -1.11, 0.42, [("DW_B", 0.29), 0.15, ("VDD", 0.29)])
     row(-0.365, -2.23, 0.42, [("DW_B", 0.29), 0.15, ("VSS", 0.29)])
@@ -314,23 +315,38 @@ def slice_devices():
     box(LI, -0.085, -31.0, 0.085, -30.0)
 
     # SR LATCH
-    row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("VSS", 0.53), 0.15,
-                               ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
-    row(-1.385, -33.25, 0.42, [("VDD", 0.29), 0.15, ("HOLD_QB", 0.53), 0.15, ("VDD", 0.53), 0.15,
-                               ("HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
-    for x in (-1.02, -0.34, 0.34, 1.02):
+    # Only the HOLD_QB pull-down stack and the two set pfets are on the path to Q, so the HOLD_Q
+    # pull-down stack and the two feedback pfets stay at 0.42 um. Each row is one diffusion with
+    # steps at least 0.08 from the nearest gate poly.
+    row(-1.385, -31.54, 0.84, [("HOLD_QB", 0.29), 0.15, ("~NHOLDQB", 0.53), 0.15, ("~VSS", 0.45)])
+    row(-0.265, -31.54, 0.42, [("~VSS", 0.53), 0.15, ("~NHOLDQ", 0.53), 0.15, ("HOLD_Q", 0.29)])
+    licon_column(0, -32.38, -31.54)
+
+    # The pfet row grows into the stretch line at -33.46, so it is drawn in final coordinates to
+    # keep its contacts off the line.
+    in_place = True
+    top = stretch(-33.25)
+    row(-1.385, top, 0.42, [("VDD", 0.29), 0.15, ("~HOLD_QB", 0.53)])
+    row(0.415, top, 0.42, [("~HOLD_Q", 0.53), 0.15, ("VDD", 0.29)])
+    row(-0.865, top, 0.84, [("~HOLD_QB", 0.45), 0.15, ("VDD", 0.53), 0.15, ("~HOLD_Q", 0.45)])
+    for side in (-1, 1):
+        licon_column(side * 0.68, top - 0.84, top)
+        box(LI, side * 1.24 - 0.085, -34.2, side * 1.24 + 0.085, top - 0.3)
+    in_place = False
+    for x in (-1.02, -0.34):
         link(x, 0.15, -33.25, -32.38)
+    for x in (0.34, 1.02):
+        link(x, 0.15, -33.25, -31.96)
     box(LI, -0.085, -31.8, 0.085, -30.9)
-    for x in (-1.24, 0, 1.24):
-        box(LI, x - 0.085, -34.2, x + 0.085, -33.5)
+    box(LI, -0.085, -34.2, 0.085, -33.5)
     for side in (-1, 1):
         wire(MET1, [(side * 1.24, -29.91), (side * 1.24, -31.34), (side * 0.34, -31.34), (side * 0.34, -32.94)], 0.23)
         pad(side * 0.34, -32.94)
         mcon(side * 0.34, -32.94)
         pad(side * 1.02, -32.94)
-        box(LI, side * 0.765, -33.3, side * 0.595, -32.4)
+        box(LI, side * 0.765, -33.5, side * 0.595, -32.4)
         box(LI, side * 1.325, -32.57, side * 0.595, -32.4)
-        box(LI, side * 1.325, -32.57, side * 1.155, -32.2)
+        box(LI, side * 1.325, -32.57, side * 1.155, -32.2 if side < 0 else -31.85)
 
     # Cross-coupling: HOLD_QB on met1 below the pads, HOLD_Q on met2 below that
     mcon(1.02, -32.94)
@@ -346,15 +362,15 @@ def slice_devices():
     wire(MET1, [(-1.3, -33.755), (-1.3, -32.94)], 0.23)
 
     # Q DRIVER
-    row(-0.365, -34.88, 2.0, [("Q", 0.29), 0.15, ("VDD", 0.29)])
-    row(-0.365, -37.58, 1.0, [("Q", 0.29), 0.15, ("VSS", 0.29)])
-    link(0, 0.15, -37.58, -36.88)
+    row(-0.365, -34.88, 1.5, [("Q", 0.29), 0.15, ("VDD", 0.29)])
+    row(-0.365, -37.58, 0.75, [("Q", 0.29), 0.15, ("VSS", 0.29)])
+    link(0, 0.15, -37.58, -36.38)
     box(POLY, -0.075, -37.395, 0.695, -37.065)
     pad(0.56, -37.23)
     mcon(0.56, -37.23)
     wire(MET1, [(1.1, -33.34), (1.1, -37.23), (0.56, -37.23)], 0.14)
     box(LI, 0.135, -35.1, 0.305, -34.3)
-    box(LI, 0.135, -39.1, 0.305, -38.3)
+    box(LI, 0.135, -39.1, 0.305, -38.2)
     box(LI, -0.305, -38.3, -0.135, -35.1)
     mcon(-0.22, -36.0)
     box(MET1, -0.38, -36.16, -0.06, -35.84)
@@ -438,7 +454,7 @@ def draw():
                               (-10.12, -7.57, "P"), (-14.0, -11.47, "P"), (-21.8, -15.0, "N"),
                               (-24.29, -23.45, "N"), (-27.05, -24.99, "P"), (-28.63, -28.21, "P"),
                               (-30.33, -29.49, "N"), (-32.38, -31.54, "N"), (-33.67, -33.25, "P"),
-                              (-36.88, -34.88, "P"), (-38.58, -37.58, "N")]:
+                              (-36.38, -34.88, "P"), (-38.33, -37.58, "N")]:
         band(bottom, top, kind)
 
     wells_and_implants()

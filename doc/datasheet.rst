@@ -8,9 +8,11 @@ voltage-latched sense amplifiers (FSPA-VLSA), fired by a replica column that als
 wordline pulse. A sequencer synthesised to sky130_fd_sc_hd latches the inputs, predecodes the row
 and times precharge, wordline and write.
 
-Unless a figure says otherwise, it comes from the clean-clone ``.ci/run`` of commit 030ee61
-(``signoff run signoff/sram16x16.toml``, SIGNOFF PASS), in which col_slice4 is simulated from its Magic
-extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
+Unless a figure says otherwise, it is of commit 721de19: the macro bench's figures come from
+``signoff sim signoff/sram16x16.toml macro --corner C`` at each corner in a clean clone, and every
+other figure from that clone's ``.ci/run`` (``signoff run``), whose own macro bench runs ngspice
+lost to an out-of-memory kill caused by other simulations on the machine. col_slice4 is simulated
+from its Magic extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
 schematics with estimated wire loads. Figures marked "model" come from the real-number model,
 and figures marked "flow" from the stock OpenROAD flow on the sequencer.
 
@@ -53,20 +55,22 @@ Operation
 ---------
 
 A, WE, EN and D pass through latches that are transparent while CLK is low and close at its
-rising edge. In a read, precharge releases, the addressed wordline and the replica wordline rise,
+rising edge. In a read, precharge releases (PRE_B above VDD - 0.45 V) before any line opens, then
+the replica wordline and the addressed wordline rise,
 and the replica column fires SAE once its bitline has fallen past the detector's trip point.
-SAE latches all sixteen sense amplifiers, ends the wordlines through DONE, and sets the output SR
-latches, which drive Q until the next read. Precharge returns after the falling edge of CLK. In a
-write the wordline and WEN rise together, and the write drivers pull one bitline of each column
+A separate detector on the replica bitline raises DONE, which ends the wordlines at about 1.2 V of
+bitline swing. SAE latches all sixteen sense amplifiers and sets the output SR latches, which
+drive Q until the next read. Precharge returns after the falling edge of CLK. In a
+write the wordline and WEN rise after precharge is off, and the write drivers pull one bitline of each column
 low from the latched data. The data latches open only in the low phase ahead of a write, so DW
 and the write drivers stay still in reads and idle cycles.
 
 .. image:: img/read_ss.png
    :width: 480
 
-A read at ss (word 1, cycle 50 of the macro bench, from the clean-clone run of commit ca3397f,
-before the latch pull-ups, which add about 40 ps at ss): PRE_B rises 0.44 ns after CLK, the wordline at 0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles
-at 1.97 ns. DONE (0.94 ns) ends the wordline at 1.37 ns. The plot is made by ``python3 -m
+A read at ss (word 1, cycle 50 of the macro bench at commit 721de19): PRE_B rises 0.33 ns after
+CLK, RWL at 0.59 ns and the wordline at 0.60 ns. DONE (0.73 ns) ends the wordline at 1.03 ns, SAE
+rises at 1.09 ns with a least split of 1.15 V, and the last Q settles at 1.83 ns. The plot is made by ``python3 -m
 gulf_sense.plots read FOLDER doc/img/read_ss.png --cycle 50`` on that run's macro folder.
 
 Timing
@@ -80,28 +84,31 @@ Timing
      - Source
    * - Setup of A, WE, EN and D before CLK rises
      - 2.5 ns
-     - flow: 0.324 ns of slack at the slow library; transistors: ``setup`` bench at every corner
+     - flow at a 5 ns period: 0.284 ns of slack at the slow library, 0.041 ns at the fast one;
+       transistors: ``setup`` bench at every corner
    * - Hold of A, WE, EN and D after CLK rises
      - 1.0 ns
-     - flow: 0.137 ns of slack at the slow library, 0.094 ns at the fast one; transistors: ``setup`` bench
+     - flow: 0.474 ns of slack at the slow library, 0.124 ns at the fast one; transistors: ``setup`` bench
    * - Access time, CLK to the last Q
-     - 2.03 ns worst (ss), 1.25 ns at tt
+     - 1.84 ns worst (ss), 1.14 ns at tt
      - extracted col_slice4
    * - Cycle time, CLK high and low
-     - 10 ns, 5 ns each
+     - 5 ns, 2.5 ns each
      - the clock of the macro bench at every corner
    * - Output load of the benches
      - sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF a Q
      -
 
-The cycle time is the one at which the whole macro runs in CI. The column bench also reads one
-column at a 5 ns cycle (2.5 ns high and low), 0, 1 and 0, right at every corner, but the whole
-macro has not been run at that rate.
+The cycle time is the one at which the whole macro, the setup bench and the sequencer's flow run
+in CI, and each passes there (the benches at every corner). In the macro bench the inputs change 1.5 ns after
+each rising edge, 1.0 ns ahead of the setup time. Precharge is off (PRE_B above VDD - 0.45 V)
+before any wordline, RWL or WEN reaches 20 % of VDD, by 52 ps at ff and 86 to 148 ps at the other
+corners (row precharge_lead).
 
 The setup bench drives the synthesised sequencer with a real replica column and the macro's
 wordline loads, moves the inputs 2.5 ns before each edge and 1.0 ns after it, and checks every
-unselected wordline, RWL and WEN (worst 0.47 % of VDD at ff and fs, limit 10 %) and the delay of
-the selected wordline against a settled read (within 1 ps, limit 25 ps).
+unselected wordline, RWL and WEN (worst 0.46 % of VDD at fs, limit 10 %) and the delay of the
+selected wordline against a settled read (within 4 ps, limit 25 ps), at a 5 ns period.
 
 Specification
 -------------
@@ -116,18 +123,18 @@ Specification
      - Source
    * - Read access time, CLK to the last Q
      - 4.5 ns or less (stretch 3.0 ns)
-     - 2.025 ns
+     - 1.837 ns
      - ss
      - extracted col_slice4
    * - Bitline split at SAE, least column
      - 90 mV or more
-     - 1106 mV
+     - 746 mV
      - fs
      - extracted col_slice4
    * - Sense-amplifier offset sigma, 40 samples, no trim
      - 12 mV or less (stretch 8 mV)
-     - 6.61 mV (stretch met)
-     - sf
+     - 6.79 mV (stretch met)
+     - ss
      - extracted col_slice4
    * - Bitcell read static noise margin, no mismatch, -40 and 85 C
      - 120 mV or more
@@ -141,12 +148,12 @@ Specification
      - extracted col_slice4
    * - Read energy per word, tt, 1.8 V, 27 C
      - 8 pJ or less
-     - 7.22 pJ
+     - 6.88 pJ
      - tt
      - extracted col_slice4
    * - Model access time against transistors
      - 15 % or less
-     - 3.06 %
+     - 3.73 %
      - fs
      - model against extracted col_slice4
    * - Sequencer bench failures and unknown outputs after reset
@@ -154,14 +161,14 @@ Specification
      - 0 (12,000 accesses)
      - logic
      - Icarus, RTL on the kit's functional cell models
-   * - Sequencer setup slack, slow and fast libraries, 5 % derate
+   * - Sequencer setup slack at a 5 ns period, slow and fast libraries, 5 % derate
      - 0 ns or more
-     - 0.324 ns
-     - slow
+     - 0.041 ns
+     - fast
      - flow
    * - Sequencer hold slack
      - 0 ns or more
-     - 0.094 ns
+     - 0.124 ns
      - fast
      - flow
    * - Sequencer routing violations
@@ -170,10 +177,11 @@ Specification
      -
      - flow
 
-The project's own rows (the table of ``signoff run``) add the offset mean (worst -1.31 mV at ff,
-within 5 mV), the largest systematic offset of the four drawn slices (1.75 mV at ss, within
-3 mV), the bitcell write through the write driver (0.455 ns from WL to flip at sf, -40 C, within
-1 ns), the slice's current in a held write (0.93 uA at ff, within 1.5 uA), the power-up read,
+The project's own rows (the table of ``signoff run``) add the precharge lead (52 ps at ff, at
+least 0 ps), the offset mean (worst 0.91 mV at ss, within 5 mV), the largest systematic offset of
+the four drawn slices (1.25 mV at ss, within 3 mV), the bitcell write through the write driver
+(0.470 ns from WL to flip at sf, -40 C, within 1 ns), the slice's current in a held write (0.91 uA
+at ff, within 1.5 uA), the power-up read,
 the write with CLK held high for 10 us, the column bench, the setup bench, the latch noise and
 the count of unconstrained clock-gate pins in the flow (0). Every row is met, the stretch rows
 included.
@@ -197,53 +205,65 @@ Corners
      - 1.62 V, -40 C
      - 1.62 V, 85 C
    * - Access time (ns)
-     - 1.249
-     - 2.025
-     - 0.928
-     - 1.792
-     - 1.534
+     - 1.141
+     - 1.837
+     - 0.864
+     - 1.593
+     - 1.420
+   * - CLK to WL, WL to SAE, SAE to Q of the slowest read (ns)
+     - 0.377, 0.331, 0.433
+     - 0.603, 0.489, 0.745
+     - 0.295, 0.273, 0.297
+     - 0.504, 0.446, 0.643
+     - 0.485, 0.378, 0.557
+   * - Precharge lead (ps)
+     - 85.5
+     - 148.0
+     - 52.4
+     - 95.9
+     - 130.8
    * - Model access time (ns)
-     - 1.211
-     - 1.995
-     - 0.897
-     - 1.760
-     - 1.477
+     - 1.105
+     - 1.799
+     - 0.838
+     - 1.563
+     - 1.367
    * - Least split at SAE, macro (mV)
-     - 1592
-     - 1508
-     - 1685
-     - 1636
-     - 1106
+     - 1090
+     - 1150
+     - 1100
+     - 1438
+     - 746
    * - Offset sigma, slice 0, 40 samples (mV)
-     - 6.32
-     - 6.40
-     - 6.20
-     - 6.61
-     - 6.36
+     - 6.33
+     - 6.79
+     - 6.19
+     - 6.78
+     - 6.35
    * - Offset mean, slice 0, 40 samples (mV)
-     - -1.16
-     - -0.76
-     - -1.31
-     - -0.64
-     - -1.25
+     - 0.74
+     - 0.91
+     - 0.76
+     - 0.60
+     - 0.66
    * - Read energy, worst read (pJ)
-     - 7.22
-     - 5.66
-     - 9.28
-     - 5.52
-     - 5.97
+     - 6.88
+     - 5.42
+     - 8.81
+     - 5.49
+     - 5.59
    * - Write energy, worst write (pJ)
-     - 4.98
-     - 3.72
-     - 6.59
-     - 3.76
-     - 4.11
+     - 4.92
+     - 3.83
+     - 6.69
+     - 3.80
+     - 4.13
    * - Standby current (uA)
-     - 0.013
+     - 0.018
+     - 0.005
+     - 2.45
      - 0.004
-     - 3.19
-     - 0.007
-     - 1.88
+     - 1.73
    * - Words right
      - 32
      - 32
@@ -251,13 +271,48 @@ Corners
      - 32
      - 32
 
-Read and write energy are the charge drawn from the macro's own supply over one 10 ns cycle
+Read and write energy are the charge drawn from the macro's own supply over one 5 ns cycle
 times VDD, worst of the 32 reads and 32 writes of the macro bench, from ``python3 -m
 gulf_sense.macro post`` on the macro folders of the run above. The read energy row of the
-specification holds at tt only; at ff (1.98 V, 85 C) a read draws 9.28 pJ. The standby current
+specification holds at tt only; at ff (1.98 V, 85 C) a read draws 8.81 pJ. The standby current
 is taken by the ``leakage`` bench (``signoff sim signoff/sram16x16.toml leakage --corner
-tt,ss,ff,sf,fs``, commit aaa4435, extracted col_slice4): the macro after reset with CLK, EN and
+tt,ss,ff,sf,fs``, commit 721de19, extracted col_slice4): the macro after reset with CLK, EN and
 every input low, averaged from 40 to 60 ns, with every node still from 20 ns on.
+
+The read energy by block at tt comes from ``make energy-split`` (commit 1fcb8ab, the same
+circuit as 721de19), which runs a scratch copy of the macro bench with one supply a block on the
+extracted slices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Mean of 32 reads (pJ)
+     - Worst read (pJ)
+   * - Precharge and bitlines
+     - 1.260
+     - 1.321
+   * - Sequencer
+     - 1.467
+     - 2.099
+   * - Sense amplifiers
+     - 1.609
+     - 1.806
+   * - Replica
+     - 1.184
+     - 1.183
+   * - Q drivers
+     - 0.210
+     - 0.407
+   * - Write drivers
+     - 0.002
+     - 0.071
+   * - Total
+     - 5.727
+     - 6.882
+
+The worst read flips all 16 outputs and is followed by a write of the other data, whose data
+lines flip in the read's low phase (0.72 pJ of the sequencer and write drivers).
 
 Offset and yield
 ----------------
@@ -266,21 +321,19 @@ Offset and yield
    :width: 420
 
 The sense-amplifier offset is intrinsic, with no trim. Over all four slices of the 40-sample set
-(160 amplifiers, ``make yield-check`` at commit 030ee61, record in ``doc/yield_check.txt``) the
-mean is 0.22 to 0.76 mV and the sigma 6.93 to 7.11 mV. A bit reads wrong with probability
-Phi(-(split - |mean|) / sigma), so at the least split of 1031 mV (column bench at fs) a bit lies
-over 140 sigma from failing, and at the specification's 90 mV over 12 sigma.
+(160 amplifiers, ``make yield-check`` at commit 721de19, record in ``doc/yield_check.txt``) the
+mean is 1.10 to 1.29 mV and the sigma 7.27 to 7.87 mV. A bit reads wrong with probability
+Phi(-(split - |mean|) / sigma), so at the least split of 668 mV (column bench at fs) a bit lies
+over 80 sigma from failing, and at the specification's 90 mV over 11 sigma.
 The word yield is the sixteenth power of the bit yield. At a reduced split of 10 mV the 320
-reads of each corner's set fail 19 to 24 times against 24 to 26 predicted, inside the 99.7 %
+reads of each corner's set fail 32 to 34 times against 28 to 34 predicted, inside the 99.7 %
 binomial bounds at every corner.
 
 ``make yield-record`` runs a million random word reads of the model at each corner (record in
-``doc/yield_record.txt``, commit 030ee61). No read failed at the measured split. At three sigma
-(21 mV) the wrong bits and words lie inside their 99.7 % binomial bounds at four corners. At sf
-the model read 23,765 wrong bits against 23,250 predicted, 64 above the bound, and this miss is
-listed in ``signoff/pending`` until it is explained.
+``doc/yield_record.txt``, commit 721de19). No read failed at the measured split. At three sigma
+(22 to 24 mV) the wrong bits and words lie inside their 99.7 % binomial bounds at every corner.
 The histogram above is made by ``python3 -m gulf_sense.plots histogram`` on the tt folders of
-the yield check of commit 030ee61.
+the yield check of commit 721de19.
 
 The latch's input-referred noise is an estimate from two ``.noise`` analyses of one sense
 amplifier on the extracted slice (``sa_noise`` bench): the kT/C noise held on OUT and OUTB when
@@ -309,7 +362,7 @@ Area
      - Area (um2)
      - Source
    * - col_slice4, four of them
-     - 2,681 (670.23 each, 16.25 x 41.25 um)
+     - 2,708 (677.06 each, 16.25 x 41.665 um)
      - drawn, signoff's ``col_slice4.area_um2``
    * - Array, 16 x 16 cells at 3.5 x 2.5 um
      - 2,240
@@ -318,18 +371,18 @@ Area
      - 140 and its detector and drivers
      - estimate
    * - Sequencer
-     - 2,720 (die, 52.15 um square; 797 of cells)
-     - flow, 30 % utilisation
+     - 2,797 (die, 52.89 um square; 815 of cells)
+     - flow, 33 % utilisation
    * - Total
-     - about 7,780
+     - about 7,890
      - sum of the above
 
 .. image:: img/col_slice4.png
    :width: 200
 
 The four slices of col_slice4 are drawn by ``layout/col_slice4.py`` at a 3.5 um column pitch and
-pass DRC (KLayout and Magic), LVS (188 devices, 21 ports) and extraction (142.7 fF of wiring).
-Without mismatch the largest offset of the four extracted slices is 1.75 mV at ss.
+pass DRC (KLayout and Magic), LVS (188 devices, 21 ports) and extraction (144.0 fF of wiring).
+Without mismatch the largest offset of the four extracted slices is 1.25 mV at ss.
 
 Model
 -----
@@ -344,8 +397,8 @@ with the split dV = I_cell t / C_BL from the wordline's rise, the latch term zer
 |dV - V_os| exceeds dV_out, and a Gaussian offset V_os for each amplifier from a fixed seed. The
 model bench measures every parameter on its own block at the corner (the sequencer netlist with
 the wordline loads, the column bench, a DC sweep of the replica detector, the extracted slice at
-four splits) and compares the model with a transistor run of the whole macro. The model is 25 to
-47 ps early at every corner, within 3.06 %.
+four splits) and compares the model with a transistor run of the whole macro. The model is 21 to
+53 ps early at every corner, within 3.73 %.
 
 Planted faults
 --------------

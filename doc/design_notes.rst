@@ -493,3 +493,367 @@ the offset: with the latch starting each read from the same level, the 40-sample
 extracted slice falls from 7.9 to 8.5 mV to about 6.3 to 6.4 mV (tt and ss), back to the
 schematic's figure. The read energy at tt rises by about 0.26 pJ and the access time by about
 25 ps. The first clean-clone run after the fix gives every figure at every corner (README).
+
+Precharge still on when the line opens
+--------------------------------------
+
+The o21a_4 precharge gate of the earlier fix raised PRE_B ahead of the wordline at its 50 %
+point, but on the extracted slices the first wordline, RWL or WEN reached 20 % of VDD while PRE_B
+was still below VDD - 0.45 V, where the precharge and equaliser PMOS conduct (review R16). The
+macro bench's least lead over its 64 accesses was -157 ps at tt, -236 at ss, -190 at ff, -345 at
+sf and -70 at fs (design of 41809a5, extracted slices). PRE_B carries the precharge, equaliser
+and latch pull-up gates of 16 columns behind the o21a_4's drive-4 output stage.
+
+PRE_B now comes from an o21ai_4 on the pin clock, the buffered clock and enable, into an
+inv_16. The wordline and RWL gates take the clock on pin C, the bottom of the and3_4's NMOS
+stack, which adds 15 to 40 ps to CLK to WL and leaves the flow's gating checks as they were.
+RWL is the first line to open, and WEN opens 10 to 40 ps after the wordlines, so a write no
+longer fights precharge either. No new clock net feeds a clock gate, so ``flow/clock_gates.tcl``
+is unchanged, and the least gating hold slack at the fast library rose from 0.094 to 0.124 ns
+(precharge_gate/B1).
+
+A scratch deck (clock buffer, the driver, four extracted col_slice4 on PRE_B, an and3_4 RWL into
+30 fF) compared drivers. Its leads run 23 to 32 ps above the macro's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PRE_B driver
+     - Lead at ff (ps)
+     - Lead at tt (ps)
+     - Driver and clock energy at tt (fJ a cycle)
+   * - o21a_4 (before)
+     - -157
+     - -119
+     - 746
+   * - o21ai_4 and inv_16 (taken)
+     - 70
+     - 113
+     - 901
+   * - o21ai_4 and inv_12
+     - 56
+     - 101
+     - 865
+   * - o21ai_4 and inv_8
+     - 15
+     - 61
+     - 828
+   * - o21ai_2 and inv_8
+     - -17
+     - 20
+     - 783
+
+Every smaller driver leaves the macro's ff lead near zero or below, so the inv_16 stays. It
+costs 0.14 pJ of read energy at tt and 17 ps of access time at tt (43 ps at ss) in the macro
+bench on the extracted slices. The new row precharge_lead holds the lead at 0 ps or more at
+every corner.
+
+Predecode too slow for a 5 ns cycle
+-----------------------------------
+
+The dlrtn_1 input latches gave Q only, and synthesis built the predecode from or3b_1 and nor3_1,
+so the path from the latches opening to the row gate took 2.67 ns at ss_n40C_1v60 and arrived
+0.32 ns late at a 5 ns period (review R22). The latches are now dlrbn with both outputs, and the
+predecode is two inverting levels of kept kit cells (nand3_1 on A[1:0] with enable, nand2_1 on
+A[3:2], then nor2_1 for each row). The path takes 1.94 ns at the slow library (latch 1.235 ns,
+nand3_1 0.342 ns, nor2_1 0.360 ns), with 0.517 ns of gating setup slack at a 5 ns period. The
+latch is the largest part left. The data gate takes the pin clock, so the data latches close
+early enough for the 1.0 ns hold time. The fast library's setup slack of 0.039 ns at 5 ns is EN
+to the enable latch, because the 2.5 ns setup time equals the low phase and the input arrives
+as the latch opens.
+
+Before the cycle time was changed, the flow, the setup bench and the macro bench ran once at a
+5 ns period on the sequencer work alone (commit edb1d04, before the replica and sense amplifier
+changes merged), outside CI. The flow gave 0.274 ns of setup slack at the slow library, 0.124 ns
+of hold slack at the fast one, no routing violation and no unconstrained gate pin. The setup
+bench passed at every corner (glitch at most 0.46 %, wordline at most 7.5 ps late, 10 of 10
+accesses). The macro bench on the extracted slices read 32 of 32 words at every corner, with
+access times of 1.265 ns at tt, 2.063 at ss, 0.937 at ff, 1.821 at sf and 1.552 at fs, within
+6 ps of the same design at 10 ns. In the 5 ns macro bench the inputs change 1.5 ns after each
+rising edge, because the 2.5 ns point is the falling edge itself and the driven pins would
+otherwise change inside the setup time.
+
+Bitlines swung the whole supply
+-------------------------------
+
+In the column bench at tt, WL rose at 0.39 ns, DONE at 0.60 ns, SAE at 0.74 ns and WL fell at
+0.92 ns, and the low bitline was below 0.1 V by 0.81 to 0.85 ns, so every read swung a bitline of
+every column the whole supply (review R21). DONE came two stages behind the SAE detector, and
+only the path from RBL through DONE to the wordline gates sets that swing.
+
+DONE now comes from its own skewed inverter on RBL (8/0.42 PMOS over NMOS, trip point 1.01 V at
+tt, 0.81 V at ss, 1.27 V at ff, 0.71 V at sf and 1.05 V at fs, DC sweeps at each corner's supply
+and temperature). Eight replica cells are active instead of two, and the done inverter is an
+inv_6. DONE rises 45 ps after the wordline at tt, the wordline closes 0.26 ns after it opens,
+and the low bitline swings about 1.0 V in the column bench and 1.2 V in the macro. SAE still
+comes from the plain detector and fires about 40 ps after the wordline has closed. Writes keep
+their full wordline, because DONE rises only in reads.
+
+The read energy by block comes from ``make energy-split``, which writes a scratch copy of the
+macro bench in which every block draws from its own supply and runs it at tt. The extracted
+col_slice4 has one VDD net, so each device's VDD terminal moves to its block's net by the node on
+its other terminal. The sum of the blocks equals the macro bench's own figure to 2 fJ. Extracted
+slices, 10 ns cycle, worst read and mean of the 32 reads, in pJ:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before, mean
+     - Before, worst
+     - After, mean
+     - After, worst
+   * - Precharge and bitlines
+     - 1.638
+     - 1.783
+     - 1.260
+     - 1.321
+   * - Sequencer
+     - 1.336
+     - 1.980
+     - 1.467
+     - 2.099
+   * - Sense amplifiers
+     - 1.625
+     - 1.845
+     - 1.609
+     - 1.806
+   * - Replica
+     - 1.128
+     - 1.128
+     - 1.184
+     - 1.183
+   * - Q drivers
+     - 0.221
+     - 0.423
+     - 0.210
+     - 0.407
+   * - Write drivers
+     - 0.002
+     - 0.071
+     - 0.002
+     - 0.071
+   * - Wells and wiring
+     - -0.006
+     - -0.011
+     - -0.004
+     - -0.005
+   * - Total
+     - 5.945
+     - 7.220
+     - 5.727
+     - 6.882
+
+"Before" is the design of 41809a5 at a 10 ns cycle, and "after" the design of this change at
+its 5 ns cycle (``make energy-split`` at commit 1fcb8ab). The array draws nothing, and the wells
+and wiring return their charge within a cycle.
+
+The worst read is the one read of the pattern that flips Q and is followed by a write of the
+other data (cycle 33). The data latches open in its low phase, ahead of the write, so the 16 DW
+lines flip inside the read's window and add 0.65 pJ in the sequencer and 0.07 pJ in the write
+drivers. The bitlines cost 0.54 pJ a volt of swing, and 0.62 pJ of the precharge block does not
+scale with the swing: it recharges the sense amplifier outputs, which fall to VSS in every read.
+
+6.0 pJ at tt was not reached. Three attempts on the DONE path were measured over reads 19 to 23
+(no Q or DW flip) in the scratch copy at tt on the extracted slices, against 5.482 pJ for the
+design of 41809a5:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Bitlines (pJ)
+     - Sequencer (pJ)
+     - Replica (pJ)
+     - Total (pJ)
+     - Swing (V)
+   * - Design of 41809a5
+     - 1.596
+     - 1.366
+     - 1.129
+     - 5.482
+     - 1.81
+   * - 1: DONE detector on RBL, eight cells, inv_6 (taken)
+     - 1.273
+     - 1.381
+     - 1.178
+     - 5.226
+     - 1.20
+   * - 2: 16 cells, 16/0.42 DONE PMOS, DONE reset from RPRE_B, inv_16
+     - 1.210
+     - 1.435
+     - 1.455
+     - 5.500
+     - 1.08
+   * - 3: four cells, 4/0.42 DONE detector, inv_4
+     - 1.428
+     - 1.368
+     - 1.141
+     - 5.336
+     - 1.50
+
+- Attempt 1 stopped at the done inverter and the and3_4. DONE to the wordline falling takes
+  0.215 ns in the column bench, most of it the and3_4 from pin C into the wordline.
+- Attempt 2 cut the swing from 1030 to 842 mV in the column bench, but the wordline fell only
+  30 ps earlier, and the larger DONE devices, the reset device and the inv_16 cost more than the
+  bitlines gave back (+0.27 pJ). Smaller steps (inv_12 alone, or with a 12 um DONE PMOS) gave 974
+  and 896 mV, worth 0.03 and 0.07 pJ, about what their own capacitance costs.
+- Attempt 3 saved 0.04 pJ in the replica, and the later wordline cost 0.16 pJ on the bitlines.
+
+Even a swing of zero would give back only 0.65 pJ more. The rest of the worst read lies in the
+DW flip of the next write, the sense amplifiers (1.40 pJ in every read, 1.85 pJ when Q flips)
+and the sequencer's clock (1.38 pJ, of which the precharge gates take 0.50 pJ), so the tt read
+stays above 6.0 pJ. The least split stays far above 270 mV: 766 mV at fs in the macro bench, 695
+mV at fs in the column bench, 503 mV over the 40-sample mismatch set at fs, and 855 mV over the
+six crossings of the column bench (fs, -40 C), all on the extracted slices with the replica of
+this change.
+
+SR latch on the path to Q
+-------------------------
+
+SAE to Q was split stage by stage on the extracted column bench, with slice 0's nodes saved
+(``python3 -m gulf_sense.model path``, 50 % points, worst of a read of 1 and of 0). The SR latch
+was the largest stage at every corner. Its set pfets were 0.42 um against 0.84 um series nfets,
+and HOLD_QB carried the Q driver's 3 um of gate. Only the two set pfets and the HOLD_QB pull-down
+stack are on the path to Q, because Q follows HOLD_QB. The set pfets are now 0.84 um, the
+feedback pfets and the HOLD_Q pull-down stack 0.42 um, and the Q driver 1.5/0.75 um instead of
+2/1 um. Column bench, extracted, in ps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Latch
+     - Sensing
+     - Gate
+     - SR latch, before and after
+     - Q driver, before and after
+     - SAE to Q, before and after
+   * - tt
+     - 64
+     - 126
+     - 59
+     - 180, 107
+     - 106, 88
+     - 513, 430
+   * - ss
+     - 150
+     - 214
+     - 97
+     - 294, 162
+     - 180, 133
+     - 907, 737
+   * - ff
+     - 21
+     - 90
+     - 43
+     - 128, 81
+     - 72, 67
+     - 337, 292
+   * - sf
+     - 100
+     - 214
+     - 72
+     - 300, 145
+     - 151, 126
+     - 834, 644
+   * - fs
+     - 115
+     - 134
+     - 86
+     - 206, 132
+     - 141, 117
+     - 621, 546
+
+- The wider set pfets alone raised the tt read energy by 0.073 pJ, because SET_B and RESET_B
+  pulse in every amplifier on every read. The lighter Q driver and the 0.42 um feedback parts
+  took that back and 0.045 pJ more.
+- Sensing inverters with 0.84 um pfets were 39 ps faster at ss, but with a 0.3 mV split at fs the
+  losing sensing output rose to 0.87 V instead of 0.62 V, which eats the margin against setting
+  and resetting the SR latch at once. They stay at 0.42 um.
+- A stronger SAE_B inverter gained nothing, because the sensing header is not what waits.
+- The latch and sensing stages wait for SAE, whose 10 to 90 % rise is 458 ps at tt and 642 ps at
+  ss. Doubling the SAE driver (schematic, ss) cut SAE to Q by 44 ps and WL to SAE by 63 ps, at the
+  cost of 170 mV of split and its own energy, so it was not taken in this round.
+
+col_slice4 grows to 16.25 x 41.665 um (677.06 um2) and passes its sign-off with both layout
+faults caught.
+
+Offset after a redraw
+---------------------
+
+The 40-sample offset set at sf on the extracted slice read 6.61 mV before the SR latch change and
+6.78 mV after, with 8.12 and 7.75 mV for two intermediate drawings. The schematic set, where
+every device keeps its draw, read 6.22, 6.22 and 6.18 mV, so the amplifier's offset did not
+change. Magic numbers the devices anew after a layout change and ngspice hands out the mismatch
+draws in netlist order, so every redraw of col_slice4 is a fresh 40-sample draw, with a standard
+error of about 11 % on the sigma.
+
+Yield record at sf
+------------------
+
+The million-read record of 030ee61 read 23,765 wrong bits at sf against a bound of 23,701. The
+yield loop draws its offsets and, before this change, its data words from the same ``$random``
+stream. With the offset draws held fixed, the old data words spread the wrong-bit count far wider
+than binomial over five seeds (chi-square 17.5, p = 0.004), and the record's seed was a +3.0
+sigma case. Data words from their own xorshift64* generator give a binomial spread (chi-square
+1.8, p = 0.88), and the offset draws follow Phi in both tails. The loop calls only the read
+decision, never the latch time, so late decisions were not the cause. Neither the model nor the
+prediction changed. ``make yield-record`` at commit 721de19 reads 24,049 wrong bits at sf against
+24,016 predicted (bounds 23,555 to 24,474), and every case at every corner lies inside its
+bounds.
+
+Access terms of the read path
+-----------------------------
+
+The macro bench prints the three terms of its slowest read. Before is the design of 41809a5 at
+its 10 ns cycle, after is commit 721de19 at 5 ns, both on the extracted slices (``signoff sim
+signoff/sram16x16.toml macro --corner C``), in ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CLK to WL
+     - WL to SAE
+     - SAE to Q
+     - Access
+   * - tt
+     - 0.365, 0.377
+     - 0.377, 0.331
+     - 0.507, 0.433
+     - 1.249, 1.141
+   * - ss
+     - 0.573, 0.603
+     - 0.561, 0.489
+     - 0.892, 0.745
+     - 2.025, 1.837
+   * - ff
+     - 0.287, 0.295
+     - 0.304, 0.273
+     - 0.336, 0.297
+     - 0.928, 0.864
+   * - sf
+     - 0.486, 0.504
+     - 0.488, 0.446
+     - 0.818, 0.643
+     - 1.792, 1.593
+   * - fs
+     - 0.467, 0.485
+     - 0.446, 0.378
+     - 0.621, 0.557
+     - 1.534, 1.420
+
+CLK to WL grows by 8 to 30 ps with the clock on the bottom of the wordline gates. WL to SAE
+shrinks by 31 to 72 ps because eight replica cells pull RBL down faster, and SAE to Q by 39 to
+175 ps with the SR latch change. The least split at SAE falls from 1106 to 746 mV (fs), and the
+tt read energy from 7.22 to 6.88 pJ.
+
+Macro runs lost to memory
+-------------------------
+
+The first clean-clone run of commit 721de19 lost all five macro bench runs (ngspice killed with
+exit code -9, the kernel's out-of-memory report in its log) while five schematic macro runs of
+about 2.7 GB each ran beside it on the same 24 GB machine. Every other row passed. The macro
+bench was run again at each corner in the same clone, and further whole-macro runs were started
+only while CI was not running. The Makefile's job count already keeps CI itself within memory.

@@ -186,3 +186,94 @@ block.
      - Open the data latches only for a write.
      - ``ctrl_sim`` checks that DW moves only ahead of a write. Macro bench at tt on the
        extracted slices: worst read 7.098 to 6.962 pJ, mean read 5.884 to 5.679 pJ.
+
+Fourth review
+-------------
+
+The fourth review read the project at commit 41809a5 with the plan for the whole macro drawn. It
+ran the macro and column benches on the extracted slices, a DC sweep of a precharge PMOS at fs
+and 85 C, OpenSTA on the synthesised sequencer at the kit's slow and fast libraries without wire
+parasitics, and moved the col_slice4 GDS by one pitch in a scratch folder. R17, R19, R20, R23
+and R25 concern the array and replica drawn, and R18 the placed sequencer. These stay open until
+those blocks are drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - On the extracted slices the selected wordline reaches 20 % of VDD while PRE_B is still
+       below VDD - 0.45 V, where the precharge and equaliser PMOS conduct, by 58 to 340 ps.
+     - high
+     - Precharge released before any wordline, RWL or WEN opens, at every corner.
+     - Row precharge_lead in ``signoff/sram16x16.toml`` (macro bench, extracted slices, every
+       corner, over WL, RWL and WEN): least lead 52 ps at ff, -345 ps before at sf.
+   * - R17
+     - col_slice4 abutted at its 16.25 um pitch shorts its VDD strap to the next slice's VSS
+       strap.
+     - high
+     - A 16.4 um group pitch, or one strap moved 0.14 um inward and signed off again.
+     - Open: the drawn array.
+   * - R18
+     - The flow synthesises the sequencer again, and its netlist differs from the simulated one
+       in four cells.
+     - high
+     - One synthesis, with the sequencer's SPICE written from the flow's final netlist.
+     - Open: the placed sequencer.
+   * - R19
+     - A capacitance-only extraction puts all 32 gates of a wordline on one node, so a missing
+       strap via passes every row.
+     - medium
+     - The array's own configuration extracts with resistance, with a wordline delay row and a
+       fault that drops one strap via.
+     - Open: the drawn array.
+   * - R20
+     - Unlisting the bitcell breaks the snm, write_margin, column, long_write and model benches.
+     - medium
+     - The bitcell stays listed, and gets a layout key only where every bench still finds
+       ``bitcell_half``.
+     - Open: the drawn array.
+   * - R21
+     - Every read swings a bitline of every column the whole supply, and only the path from RBL
+       through DONE to the wordline gates moves that energy.
+     - high
+     - The energy work aims at the RBL, DONE and wordline gate path and the sequencer's clock,
+       keeping the split at SAE at least 270 mV at every corner and with mismatch.
+     - ``make energy-split`` (read energy by block at tt) and the design notes, "Bitlines swung the
+       whole supply". Rows bitline_split and column_split hold the split at every corner (least
+       668 mV, column at fs), and the 40-sample column set at fs and the six crossings were run
+       once outside CI (least 503 and 855 mV).
+   * - R22
+     - At a 5 ns period the predecode reaches the row gate 0.32 ns late at ss, and the old
+       wordline opens for about 0.3 ns.
+     - high
+     - The sequencer fits 5 ns at ss first, and the cycle time changes only where the flow, the
+       setup bench and the macro bench all pass at that period.
+     - ``ctrl_flow`` at a 5 ns period (setup slack 0.041 ns, hold 0.124 ns), the ``setup`` bench
+       and the ``macro`` bench at 5 ns at every corner in CI. The datasheet's cycle time is 5 ns.
+   * - R23
+     - The model bench includes the typed-out array by path, so its reference would simulate an
+       unloaded array once the array is drawn.
+     - medium
+     - array16x16 and replica_sae join the model bench's cell list, and its deck is shown to
+       simulate their extractions.
+     - Open: the drawn array and replica.
+   * - R24
+     - WEN opens with the wordline, so a lead taken over the wordlines alone leaves the write
+       driver fighting precharge, and later clock gates eat hold margin.
+     - medium
+     - The lead is taken over WL, RWL and WEN, and every clock gate keeps its flow check with
+       positive hold slack at the fast library.
+     - Row precharge_lead takes the lead over WL, RWL and WEN. ``ctrl_flow``: 0 unconstrained
+       gate pins, least gating hold slack 0.124 ns at the fast library (precharge_gate/B1).
+   * - R25
+     - A shared layout module can move the asymmetric latch wire patch onto the VSS strap.
+     - medium
+     - col_slice4's GDS must come out unchanged after the move, and both of its patches must
+       still move their rows.
+     - Open: the shared layout module comes with the drawn array.

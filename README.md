@@ -29,67 +29,110 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 030ee61 (`signoff run` on each
-configuration, 36 minutes on 8 cores, both configurations SIGNOFF PASS). col_slice4 is simulated from its Magic extraction
+The figures below are of commit 721de19. Every row except the macro bench's comes from its
+clean-clone `.ci/run` (`signoff run` on each configuration; col_slice4 SIGNOFF PASS). In that
+run ngspice lost the five macro bench runs to an out-of-memory kill caused by other simulations
+on the machine, so the macro bench's figures come from `signoff sim signoff/sram16x16.toml macro
+--corner C` at each corner in the same clone. col_slice4 is simulated from its Magic extraction
 (capacitance only), while the bitcell array, replica_sae and the synthesised sequencer are
 schematics with estimated wire loads, junction areas on every device and the array's wires at
-the drawn 3.5 um column pitch. The worst corner is named. The [datasheet](doc/datasheet.rst)
-gives every row, the timing, the per-corner figures, energy, standby current and area.
+the drawn 3.5 um column pitch. The macro runs at a 5 ns cycle (2.5 ns high and low). The worst
+corner is named. The [datasheet](doc/datasheet.rst) gives every row, the timing, the per-corner
+figures, energy, standby current and area.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 2.03 ns (tt 1.25 ns) | ss | extracted slices |
-| bitline split at SAE, least column | 90 mV or more | 1106 mV | fs | extracted slices |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.61 mV | sf | extracted slices |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.84 ns (tt 1.14 ns) | ss | extracted slices |
+| bitline split at SAE, least column | 90 mV or more | 746 mV | fs | extracted slices |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.79 mV | ss | extracted slices |
 | bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
 | checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted slices |
-| read energy per word | 8 pJ or less at tt | 7.22 pJ | tt | extracted slices |
-| model access time against transistors | 15 % or less | 3.06 % | fs | model against extracted slices |
+| read energy per word | 8 pJ or less at tt | 6.88 pJ | tt | extracted slices |
+| model access time against transistors | 15 % or less | 3.73 % | fs | model against extracted slices |
 | sequencer bench failures, reset test | 0 | 0 of 12,000 accesses | | Icarus |
-| sequencer setup and hold slack, 5 % derate | 0 ns or more | 0.324 ns, 0.094 ns | slow, fast | OpenROAD flow |
+| sequencer setup and hold slack at a 5 ns period, 5 % derate | 0 ns or more | 0.041 ns, 0.124 ns | fast, fast | OpenROAD flow |
 | sequencer routing violations | 0 | 0 | | OpenROAD flow |
 
-Every own row of `signoff/sram16x16.toml` is met as well, the stretch rows included. The column
-bench reads at a 5 ns cycle. Its read of a 1 after a 0 at sf failed on the extracted slice until
-each latch output got a pull-up to VDD between reads (design notes, "Column read at sf after
-the extraction").
+Every own row of `signoff/sram16x16.toml` is met as well, the stretch rows included. Among them,
+precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and equaliser PMOS are off,
+before any wordline, RWL or WEN reaches 20 % of VDD, at every corner (least 52 ps, at ff).
 
-Extracted against schematic, each at every corner. The extracted figures are from the run above.
-The schematic ones are from `signoff sim signoff/sram16x16.toml macro sa_offset column
---schematic` on commit 5bdf3d2, before the data latches were changed to open only for writes
-(that change moved the tt read energy from 7.10 to 6.96 pJ and the access time by 1 ps on the
-extraction) and before the latch pull-ups (which added 0.26 pJ and 24 ps at tt). Offset figures
-are of slice 0 over the 40-sample set.
+### Read path
+
+The read path was mended before the array, the replica and the sequencer are drawn. PRE_B now
+comes from an o21ai_4 into an inv_16, and the wordline and RWL gates take the clock on the bottom
+of their NMOS stack. DONE comes from its own detector on the replica bitline with eight active
+replica cells, so the wordline closes at about 1.2 V of bitline swing instead of the whole
+supply. The SR latch's set devices are wider and the Q driver lighter, and the predecode is two
+levels of kept kit cells, which fits a 5 ns cycle at ss. The design notes give each step with its
+cause. Macro bench on the extracted slices, worst access, before (the design of commit 41809a5 at its
+10 ns cycle, `signoff sim` at each corner with the bench post of commit 2d0f819) and after
+(commit 721de19 at 5 ns, the runs named above):
+
+| figure | | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| precharge lead (ps) | before | -156.9 | -235.8 | -189.9 | -344.9 | -69.8 |
+| | after | 85.5 | 148.0 | 52.4 | 95.9 | 130.8 |
+| CLK to WL (ns) | before | 0.365 | 0.573 | 0.287 | 0.486 | 0.467 |
+| | after | 0.377 | 0.603 | 0.295 | 0.504 | 0.485 |
+| WL to SAE (ns) | before | 0.377 | 0.561 | 0.304 | 0.488 | 0.446 |
+| | after | 0.331 | 0.489 | 0.273 | 0.446 | 0.378 |
+| SAE to Q (ns) | before | 0.507 | 0.892 | 0.336 | 0.818 | 0.621 |
+| | after | 0.433 | 0.745 | 0.297 | 0.643 | 0.557 |
+| access time (ns) | before | 1.249 | 2.025 | 0.928 | 1.792 | 1.534 |
+| | after | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
+| least split at SAE (mV) | before | 1592 | 1508 | 1685 | 1636 | 1106 |
+| | after | 1090 | 1150 | 1100 | 1438 | 746 |
+| read energy, worst read (pJ) | before | 7.22 | 5.66 | 9.28 | 5.52 | 5.97 |
+| | after | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
+
+The three terms are those of the slowest read. The tt read energy by block (`make
+energy-split`, extracted slices, worst read, before at 10 ns and after at 5 ns) moves from 1.78
+to 1.32 pJ in the precharge and bitlines, 1.98 to 2.10 pJ in the sequencer, 1.85 to 1.81 pJ in
+the sense amplifiers, 1.13 to 1.18 pJ in the replica and 0.42 to 0.41 pJ in the Q drivers. The
+aim of 6.0 pJ at tt was not reached: the worst read also carries 0.72 pJ of the next write's
+data lines, which flip in its low phase, and the design notes ("Bitlines swung the whole
+supply") give three attempts and why they stopped.
+
+Before the cycle time changed, the flow, the setup bench and the macro bench ran at 5 ns on the
+sequencer work alone, outside CI, and passed at every corner (design notes, "Predecode too slow
+for a 5 ns cycle"). CI now runs all three at 5 ns.
+
+Extracted against schematic, each at every corner. The extracted figures are from the runs above.
+The schematic ones are from `signoff sim signoff/sram16x16.toml macro column --schematic` at
+each corner on commit 721de19. Offset figures are of slice 0 over the 40-sample set; the
+schematic set was run at sf only (6.18 mV, commit 34235ea, same sense amplifier).
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
-| access time (ns) | schematic | 1.052 | 1.676 | 0.788 | 1.472 | 1.304 |
-| access time (ns) | extracted | 1.249 | 2.025 | 0.928 | 1.792 | 1.534 |
-| least split at SAE, macro (mV) | schematic | 1447 | 1367 | 1582 | 1575 | 1027 |
-| least split at SAE, macro (mV) | extracted | 1592 | 1508 | 1685 | 1636 | 1106 |
-| least split at SAE, column (mV) | schematic | 1299 | 1145 | 1451 | 1419 | 945 |
-| least split at SAE, column (mV) | extracted | 1496 | 1390 | 1613 | 1598 | 1031 |
-| offset sigma (mV) | schematic | 6.28 | 6.33 | 6.30 | 6.37 | 6.34 |
-| offset sigma (mV) | extracted | 6.32 | 6.40 | 6.20 | 6.61 | 6.36 |
-| offset mean (mV) | schematic | -0.29 | -0.94 | -0.23 | -0.41 | -0.31 |
-| offset mean (mV) | extracted | -1.16 | -0.76 | -1.31 | -0.64 | -1.25 |
-| read energy (pJ) | schematic | 6.28 | | | | |
-| read energy (pJ) | extracted | 7.22 | | | | |
+| access time (ns) | schematic | 0.966 | 1.525 | 0.736 | 1.327 | 1.219 |
+| access time (ns) | extracted | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
+| precharge lead (ps) | schematic | 105.8 | 184.2 | 70.2 | 132.8 | 146.7 |
+| precharge lead (ps) | extracted | 85.5 | 148.0 | 52.4 | 95.9 | 130.8 |
+| least split at SAE, macro (mV) | schematic | 1231 | 1237 | 1281 | 1527 | 877 |
+| least split at SAE, macro (mV) | extracted | 1090 | 1150 | 1100 | 1438 | 746 |
+| least split at SAE, column (mV) | schematic | 1115 | 1066 | 1145 | 1274 | 777 |
+| least split at SAE, column (mV) | extracted | 971 | 950 | 969 | 1139 | 668 |
+| offset sigma (mV) | extracted | 6.33 | 6.79 | 6.19 | 6.78 | 6.35 |
+| offset mean (mV) | extracted | 0.74 | 0.91 | 0.76 | 0.60 | 0.66 |
+| read energy (pJ) | schematic | 6.02 | 4.73 | 7.71 | 4.75 | 4.91 |
+| read energy (pJ) | extracted | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
 
-The extraction slows the read by 17 to 21 %: SAE fires later because of the SAE strap, and SAE
-to the last Q grows because the latch, the SR stage and the Q driver carry their wiring. The later
-SAE also leaves a larger split. Before the latch pull-ups the extracted offset sigma was about a
-quarter above the schematic's, because the latch nodes carried part of one read into the next;
-with them it is back within 0.25 mV of it.
+The extraction slows the read by 16 to 20 %: SAE fires later because of the SAE strap, and SAE to
+the last Q grows because the latch, the SR stage and the Q driver carry their wiring. The 40-sample
+sigma of the extracted slice moves by up to 11 % whenever the slice is redrawn, because Magic
+numbers the devices anew and each device then takes another draw (design notes, "Offset after a
+redraw").
 
-The offset mean over all 160 amplifiers of each corner's set is 0.22 to 0.76 mV, with sigma
-6.93 to 7.11 mV (`make yield-check` at commit 030ee61, record in `doc/yield_check.txt`,
-extracted slices). At the least split of 1031 mV a bit lies over 140 sigma from failing, and at
-the specification's 90 mV over 12 sigma. At a reduced split of 10 mV each corner's set counted
-19 to 24 wrong reads of 320 against 24 to 26 predicted, inside the binomial bounds. The model's million-word record
-(`make yield-record`, `doc/yield_record.txt`) saw no wrong read at the measured split. At three
-sigma it lies inside its binomial bounds at four corners and 2 % above the prediction at sf, a
-miss listed in `signoff/pending`.
+The offset mean over all 160 amplifiers of each corner's set is 1.10 to 1.29 mV, with sigma 7.27
+to 7.87 mV (`make yield-check` at commit 721de19, record in `doc/yield_check.txt`, extracted
+slices). At the least split of 668 mV (column bench at fs) a bit lies over 80 sigma from failing,
+and at the specification's 90 mV over 11 sigma. At a reduced split of 10 mV each corner's set
+counted 32 to 34 wrong reads of 320 against 28 to 34 predicted, inside the binomial bounds. The
+model's million-word record (`make yield-record` at commit 721de19, `doc/yield_record.txt`) saw
+no wrong read at the measured split, and at three sigma its wrong bits and words lie inside their
+binomial bounds at every corner. The earlier miss at sf came from data words drawn from the same
+`$random` stream as the offsets (design notes, "Yield record at sf").
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
@@ -100,16 +143,16 @@ devices are silent in transient, so this is an estimate, and no noise is in the 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
 writing each word's inverse straight after its read, then reads all words back in order. A word
 counts only if it reads right and Q holds through the write that follows. Inputs come through
-sky130_fd_sc_hd__buf_2 drivers with 100 ps edges, and each Q drives a sky130_fd_sc_hd__dfxtp_1
-D pin and 10 fF.
+sky130_fd_sc_hd__buf_2 drivers with 100 ps edges and change 1.5 ns after each rising edge, and
+each Q drives a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF.
 
 ![One read at ss](doc/img/read_ss.png)
 
-One read at ss (cycle 50 of the macro bench, word 1, from the clean-clone run of commit
-ca3397f, before the latch pull-ups). PRE_B rises 0.44 ns after the CLK pin, the wordline at
-0.57 ns, SAE at 1.10 ns with a least split of 1.47 V, and the last Q settles at 1.97 ns. DONE
-(0.94 ns) ends the wordline at 1.37 ns. `python3 -m
-gulf_sense.macro events FOLDER --cycle N` prints these times for any access of a run.
+One read at ss (cycle 50 of the macro bench, word 1, from the macro run of commit 721de19 named
+above). PRE_B rises 0.33 ns after the CLK pin, RWL at 0.59 ns and the wordline at 0.60 ns. DONE
+(0.73 ns) ends the wordline at 1.03 ns, SAE rises at 1.09 ns with a least split of 1.15 V, and the
+last Q settles at 1.83 ns. `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these
+times for any access of a run.
 
 ## Real-number model
 
@@ -122,32 +165,35 @@ a transistor run of the whole macro that writes two words and reads them back.
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model access time (ns) | 1.211 | 1.995 | 0.897 | 1.760 | 1.477 |
-| transistor access time (ns) | 1.247 | 2.020 | 0.924 | 1.787 | 1.524 |
-| difference | 2.88 % | 1.26 % | 2.97 % | 1.53 % | 3.06 % |
+| model access time (ns) | 1.105 | 1.799 | 0.838 | 1.563 | 1.367 |
+| transistor access time (ns) | 1.141 | 1.820 | 0.862 | 1.587 | 1.420 |
+| difference | 3.12 % | 1.15 % | 2.73 % | 1.52 % | 3.73 % |
+
+The figures are from the clean-clone run of commit 721de19. The model bench's transistor run
+keeps its own 10 ns clock.
 
 ## Layout
 
 ![col_slice4 as drawn](doc/img/col_slice4.png)
 
 The four column slices of col_slice4 are drawn by `layout/col_slice4.py` (gdstk) at a 3.5 um
-column pitch, 16.25 by 41.25 um with the supply and SAE straps. Each strip holds, from the
+column pitch, 16.25 by 41.665 um with the supply and SAE straps. Each strip holds, from the
 bitline end down, the precharge, the access devices, the latch and the footswitch, the sensing
 and SR-latch stages, and the write driver. The latch quad is two rows with TAIL in the middle of
 each (OUT A TAIL B OUTB above OUTB B TAIL A OUT), OUT and OUTB are routed as mirror images, and a
 VSS shield runs along every strip edge. The latch pull-ups take one more row of each strip,
 above its n-tap. `signoff run signoff/col_slice4.toml` passes DRC
-(KLayout and Magic), LVS (188 devices, 21 ports) and extraction (142.7 fF of wiring, capacitance
-only), and signoff gives an area of 670.2 um2. Without mismatch, the largest offset of the four
-extracted slices is 1.75 mV at ss and 0.75 mV at tt and ff, against 0.75 mV for the schematic at
-ss (row offset_systematic, at most 3 mV). The macro configuration simulates this extraction in
+(KLayout and Magic), LVS (188 devices, 21 ports) and extraction (144.0 fF of wiring, capacitance
+only), and signoff gives an area of 677.1 um2 (clean-clone run of commit 721de19). Without
+mismatch, the largest offset of the four extracted slices is 1.25 mV at ss and 0.75 mV at best
+(row offset_systematic, at most 3 mV). The macro configuration simulates this extraction in
 every bench that holds col_slice4. The picture is made by `$PYTHON_EXE layout/plot.py`.
 
 ## Ports
 
 | port | direction | function |
 |---|---|---|
-| CLK | in | a rising edge starts an access; 100 MHz, 50 % duty in the benches |
+| CLK | in | a rising edge starts an access; 200 MHz, 50 % duty in the benches |
 | RST_N | in | low: every sequencer output idle (WL, RWL, WEN low, DW 0, precharge on) |
 | EN | in | access in this cycle; otherwise the macro idles and Q holds |
 | WE | in | 1 write, 0 read |
@@ -173,6 +219,7 @@ is listed in `signoff/pending`.
 | `make` | builds from source (sequencer synthesis, its CDL from OpenROAD's `write_cdl` turned into SPICE, typed-out netlists, the col_slice4 GDS) and runs the macro bench at tt, printing its figures |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `signoff run signoff/col_slice4.toml` | DRC, LVS and extraction of the drawn slices, their systematic offset, and the layout fault |
+| `make energy-split` | the macro bench at tt in a scratch copy with one supply a block, printing the read energy of each block |
 | `make tables` | rebuilds the gm/ID, delay and threshold-mismatch tables in `gulf_sense/tables/` |
 | `make yield-check` | the 40-sample offset set on the extracted slices at every corner, with the reduced-split read count against the yield prediction; writes `doc/yield_check.txt` |
 | `make yield-record` | the model bench at every corner, then a million random word reads of the model at the measured split and at three offset sigmas against Phi; writes `doc/yield_record.txt` |

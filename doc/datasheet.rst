@@ -11,7 +11,9 @@ and times precharge, wordline and write.
 Unless a figure says otherwise, it is of commit 721de19: the macro bench's figures come from
 ``signoff sim signoff/sram16x16.toml macro --corner C`` at each corner in a clean clone, and every
 other figure from that clone's ``.ci/run`` (``signoff run``), whose own macro bench runs ngspice
-lost to an out-of-memory kill caused by other simulations on the machine. col_slice4 is simulated
+lost to an out-of-memory kill caused by other simulations on the machine. The clean-clone ``.ci/run`` of
+commit f4e1429, which changed documents only, gave the same macro figures with both
+configurations SIGNOFF PASS. col_slice4 is simulated
 from its Magic extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
 schematics with estimated wire loads. Figures marked "model" come from the real-number model,
 and figures marked "flow" from the stock OpenROAD flow on the sequencer.

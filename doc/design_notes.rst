@@ -706,7 +706,12 @@ and the sequencer's clock (1.38 pJ, of which the precharge gates take 0.50 pJ), 
 stays above 6.0 pJ. The least split stays far above 270 mV: 766 mV at fs in the macro bench, 695
 mV at fs in the column bench, 503 mV over the 40-sample mismatch set at fs, and 855 mV over the
 six crossings of the column bench (fs, -40 C), all on the extracted slices with the replica of
-this change.
+this change and the sequencer gates of 41809a5. On the merged design (commit f4e1429), the column
+bench at the six crossings (``signoff sim signoff/sram16x16.toml column --corner C --at vdd=V --at
+temp=T``, outside CI) reads 3 of 3 everywhere, with splits of 867 mV at ff 1.62 V 85 C, 1011 mV at
+ff 1.62 V -40 C, 822 mV at fs -40 C, 973 mV at sf 85 C, 912 mV at ss 1.98 V 85 C and 1000 mV at
+tt 1.62 V -40 C. The 40-sample mismatch set of the column bench at fs (``--samples 40``) gives
+splits of 440 to 788 mV (sigma 80.6 mV) with every sample reading 3 of 3.
 
 SR latch on the path to Q
 -------------------------
@@ -857,3 +862,5 @@ exit code -9, the kernel's out-of-memory report in its log) while five schematic
 about 2.7 GB each ran beside it on the same 24 GB machine. Every other row passed. The macro
 bench was run again at each corner in the same clone, and further whole-macro runs were started
 only while CI was not running. The Makefile's job count already keeps CI itself within memory.
+The clean-clone run of commit f4e1429, alone on the machine, passed both configurations in 132
+CPU minutes and gave the same macro figures.

@@ -29,11 +29,13 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-The figures below are of commit 721de19. Every row except the macro bench's comes from its
-clean-clone `.ci/run` (`signoff run` on each configuration; col_slice4 SIGNOFF PASS). In that
-run ngspice lost the five macro bench runs to an out-of-memory kill caused by other simulations
-on the machine, so the macro bench's figures come from `signoff sim signoff/sram16x16.toml macro
---corner C` at each corner in the same clone. col_slice4 is simulated from its Magic extraction
+The figures below are of commit 721de19, whose circuits are those of this revision. Every row
+except the macro bench's comes from its clean-clone `.ci/run` (`signoff run` on each
+configuration). In that run ngspice lost the five macro bench runs to an out-of-memory kill
+caused by other simulations on the machine, so the macro bench's figures come from `signoff sim
+signoff/sram16x16.toml macro --corner C` at each corner in the same clone. The clean-clone
+`.ci/run` of commit f4e1429 (documents only changed) gave the same macro figures, digit for
+digit, with both configurations SIGNOFF PASS in 132 CPU minutes (23 minutes on 8 cores). col_slice4 is simulated from its Magic extraction
 (capacitance only), while the bitcell array, replica_sae and the synthesised sequencer are
 schematics with estimated wire loads, junction areas on every device and the array's wires at
 the drawn 3.5 um column pitch. The macro runs at a 5 ns cycle (2.5 ns high and low). The worst
@@ -229,7 +231,9 @@ is listed in `signoff/pending`.
 `.ci/run` installs from Debian the tools that are missing and Debian serves (make, ngspice, Icarus
 Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machine image
 provides one (signoff, Magic, OpenROAD and its flow scripts, the SKY130 PDK, a Yosys with
-read_slang), installs the Python packages (with gdstk) and calls `make test`.
+read_slang), installs the Python packages (with gdstk) and calls `make test`. It prints the CPU
+minutes of the whole run at its end, which must stay within 200 so that a 2-core machine ends it
+inside CI's 120 minutes (132 CPU minutes for commit f4e1429).
 
 ## Layout of the repository
 

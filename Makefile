@@ -48,8 +48,7 @@ macro-tt: build
 ENERGY_RUNS := build/energy_split
 energy-split: build
 	signoff sim signoff/sram16x16.toml column --corner tt --out $(ENERGY_RUNS)/column
-	$(PYTHON) -m gulf_sense.energy run $(ENERGY_RUNS)/macro \
-	  --cells $(ENERGY_RUNS)/column/spec/column/tt/cells.spice
+	$(PYTHON) -m gulf_sense.energy run $(ENERGY_RUNS)/macro --run $(ENERGY_RUNS)/column/spec/column/tt
 
 # The 40-sample offset set at every corner on the extracted col_slice4, then the reduced-split
 # reads against the yield prediction. The record goes to doc/yield_check.txt; a corner whose

@@ -27,7 +27,6 @@ LEAF_SUBCKTS = {"precharge": "VDD_PRECHARGE", "write_driver": "VDD_WRITE", "sens
 DECK_NAME = "energy.sp"
 RAW_NAME = "macro.raw"
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-CORNER = "sky130A/libs.tech/combined"
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
              "set ngbehavior=hsa")
 
@@ -113,37 +112,31 @@ def extracted_slice(cells):
 
 
 # SCRATCH DECK
-def corner_header(pdk_root, vdd=1.8, temp=27):
-    root = Path(pdk_root) / CORNER
-    lines = ["* read energy by block, macro bench at tt",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1"]
-    for name in ("parameters_fet_tt", "parameters_res_nom", "parameters_cap_nom", "models_global",
-                 "models_fet", "models_bjt", "models_diodes", "models_resistors",
-                 "models_capacitors"):
-        lines.append(f".include {root}/continuous/{name}.spice")
-    lines += [f".include {root}/corners/tt.spice",
-              f".include {root}/corners/tt/specialized_cells.spice",
-              f".include {root}/rescap/res_typical__cap_typical.spice",
-              f".include {root}/rescap/res_typical__cap_typical__lin.spice",
-              f".temp {temp:g}", f".param vdd={vdd:g}"]
-    return "\n".join(lines) + "\n"
+def corner_header(run_deck):
+    """Signoff's corner header of a run deck: every line ahead of its cells include."""
+    lines = []
+    for line in Path(run_deck).read_text().splitlines():
+        if line.strip() == ".include cells.spice":
+            return "\n".join(lines[1:]) + "\n"
+        lines.append(line)
+    raise SplitError(f"{run_deck}: no cells include ends its header")
 
 
-def make(tree, out, pdk_root, cells=None, stop_ns=None):
-    """Write the scratch copy of the macro bench of the checkout `tree` into `out`. With `cells`
-    (a signoff run's cells file) the extracted col_slice4 is used, else the schematic slices."""
-    tree, out = Path(tree), Path(out)
+def make(tree, out, pdk_root, run, schematic=False, stop_ns=None):
+    """Write the scratch copy of the macro bench of the checkout `tree` into `out`, with the
+    corner header of the signoff column run folder `run` and its extracted col_slice4, or the
+    schematic slices."""
+    tree, out, run = Path(tree), Path(out), Path(run)
     out.mkdir(parents=True, exist_ok=True)
     spice = tree / "spice"
 
-    if cells is None:
+    if schematic:
         slices = "".join((spice / f"{name}.spice").read_text()
                          for name in ("precharge", "write_driver", "sense_amp"))
         slices += re.sub(r"^\.include.*$", "", (spice / "col_slice.spice").read_text(), flags=re.M)
         slices += re.sub(r"^\.include.*$", "", (spice / "col_slice4.spice").read_text(), flags=re.M)
     else:
-        slices = extracted_slice(Path(cells).read_text())
+        slices = extracted_slice((run / "cells.spice").read_text())
     (out / "slices.spice").write_text(split_slices(slices))
     top = (spice / "sram16x16.spice").read_text().replace(
         ".include array16x16.spice", f".include {spice / 'array16x16.spice'}")
@@ -167,7 +160,8 @@ def make(tree, out, pdk_root, cells=None, stop_ns=None):
                    f".include {tree / 'build' / 'ctrl' / 'sram_ctrl.spice'}",
                    ".include slices.spice"]
     globals_line = ".global " + " ".join(net for _, net in BLOCKS if net != "VDD")
-    deck = [title, corner_header(pdk_root), globals_line, *cells_lines, body]
+    header = corner_header(run / "run.sp")
+    deck = [title, "* read energy by block, macro bench", header, globals_line, *cells_lines, body]
     (out / DECK_NAME).write_text("\n".join(deck))
     (out / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     return out / DECK_NAME
@@ -224,7 +218,9 @@ def main(argv=None):
         command = sub.add_parser(name, help=f"{name} the scratch copy of the macro bench")
         command.add_argument("out")
         command.add_argument("--tree", default=".", help="checkout whose design is measured")
-        command.add_argument("--cells", help="cells file of a signoff run, for the extracted slice")
+        command.add_argument("--run", required=True,
+                             help="folder of a signoff column run at tt: its corner header and extracted slice")
+        command.add_argument("--schematic", action="store_true", help="the schematic slices instead")
         command.add_argument("--stop-ns", type=float)
     post = sub.add_parser("post", help="energy by block of a finished run")
     post.add_argument("out")
@@ -235,7 +231,8 @@ def main(argv=None):
             pdk_root = os.environ.get("PDK_ROOT")
             if not pdk_root:
                 raise SplitError("PDK_ROOT is not set")
-            deck = make(Path(args.tree).resolve(), Path(args.out), pdk_root, args.cells, args.stop_ns)
+            deck = make(Path(args.tree).resolve(), Path(args.out), pdk_root, args.run, args.schematic,
+                        args.stop_ns)
             if args.command == "make":
                 return 0
             with open(deck.parent / "run.log", "w") as log:

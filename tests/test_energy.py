@@ -162,3 +162,12 @@ def test_missing_supply_or_clock_fails(tmp_path):
     vectors["v(clk)"] = np.zeros_like(vectors["time"])
     with pytest.raises(energy.SplitError):
         split_of(tmp_path, vectors)
+
+
+def test_corner_header_is_taken_from_the_run_deck(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run at tt\n.include models.spice\n.temp 27\n.include cells.spice\nVDD VDD 0 1.8\n")
+    assert energy.corner_header(deck) == ".include models.spice\n.temp 27\n"
+    deck.write_text("* run at tt\n.include models.spice\n")
+    with pytest.raises(energy.SplitError):
+        energy.corner_header(deck)

@@ -32,7 +32,7 @@ generated:
 	$(PYTHON) -m gulf_sense.macro stimulus > benches/macro_io.sp
 
 # LAYOUT
-build/gds/col_slice4.gds: layout/col_slice4.py
+build/gds/col_slice4.gds: layout/col_slice4.py layout/drawing.py
 	$(PYTHON) layout/col_slice4.py $@
 
 # SIZING TABLES

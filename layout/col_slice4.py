@@ -1,25 +1,9 @@
 import sys
 from pathlib import Path
 
-import gdstk
+import drawing
+from drawing import DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA
 
-# LAYERS (sky130A.map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-NPC = (95, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA = (68, 44)
-MET2 = (69, 20)
-MET1_TEXT = (68, 5)
-
-GRID = 0.005
 PITCH = 3.5
 SLICES = 4
 CELL_LEFT = -0.3
@@ -39,107 +23,27 @@ OUT_X = 1.015
 STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02),
            (-26.1, 0.05), (-33.15, 0.02), (-33.46, 0.42)]
 
-shapes = {}
-labels = []
 bands = []  # (bottom, top, kind) for wells and implants
 origin = 0.0
 in_place = False  # y is final: no drawn y lands inside the gap a stretch line opens
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 3)
 
 
 def stretch(y):
     return y + sum(extra for line, extra in STRETCH if y > line)
 
 
-def box(layer, x0, y0, x1, y1, absolute=False):
+def place(x0, y0, x1, y1, absolute=False):
+    """Slice coordinates to the cell's: x from the slice centre at origin, y through STRETCH."""
     shift = 0.0 if absolute else origin
-    x0, x1 = sorted((snap(x0 + shift), snap(x1 + shift)))
     if not in_place:
         y0, y1 = stretch(y0), stretch(y1)
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    shapes.setdefault(layer, []).append(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+    return x0 + shift, y0, x1 + shift, y1
 
 
-def wire(layer, points, width):
-    half = width / 2
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
-
-def label(text, x, y):
-    labels.append(gdstk.Label(text, (snap(x + origin), snap(stretch(y))), layer=MET1_TEXT[0], texttype=MET1_TEXT[1]))
-
-
-# CONTACTS
-def licon_column(x, y0, y1):
-    """Diffusion contacts between y0 and y1 with li1 over them."""
-    count = max(1, int((y1 - y0 - 0.16 + 0.17 + 1e-9) / 0.34))
-    span = count * 0.34 - 0.17
-    start = (y0 + y1) / 2 - span / 2
-    for index in range(count):
-        bottom = start + index * 0.34
-        box(LICON, x - 0.085, bottom, x + 0.085, bottom + 0.17)
-    box(LI, x - 0.085, start - 0.08, x + 0.085, start + span + 0.08)
-
-
-def mcon(x, y, tall=True):
-    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    if tall:
-        box(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
-    else:
-        box(MET1, x - 0.145, y - 0.115, x + 0.145, y + 0.115)
-
-
-def via(x, y):
-    box(VIA, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    box(MET1, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    box(MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def stack(x, y):
-    """li1 up to met2."""
-    box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    via(x, y)
-
-
-def pad(x, y, along="v"):
-    """Poly contact pad centred on (x, y)."""
-    box(POLY, x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-    box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    if along == "v":
-        box(LI, x - 0.085, y - 0.175, x + 0.085, y + 0.175)
-    else:
-        box(LI, x - 0.175, y - 0.085, x + 0.175, y + 0.085)
-    box(NPC, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-
-
-# DEVICES
-def row(left, top, width, parts):
-    """One diffusion strip with vertical gates.
-
-    parts runs left to right: ("net", length) for a region, a bare number for a gate of
-    that length. A net starting with "~" is left uncontacted.
-    """
-    bottom = top - width
-    x = left
-    for part in parts:
-        if isinstance(part, tuple):
-            net, length = part
-            if not net.startswith("~"):
-                licon_column(x + length / 2, bottom, top)
-            x += length
-        else:
-            box(POLY, x, bottom - 0.13, x + part, top + 0.13)
-            x += part
-    box(DIFF, left, bottom, x, top)
-
-
-def link(x, length, low, high):
-    """Gate poly running on across the gap between two rows."""
-    box(POLY, x - length / 2, low, x + length / 2, high)
+canvas = drawing.Canvas(place)
+box, wire, label = canvas.box, canvas.wire, canvas.label
+licon_column, mcon, via, stack, pad = canvas.licon_column, canvas.mcon, canvas.via, canvas.stack, canvas.pad
+row, link = canvas.row, canvas.link
 
 
 def tap_row(bottom, kind):
@@ -515,16 +419,7 @@ def wells_and_implants():
 
 def main(path):
     draw()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = library.new_cell("col_slice4")
-    for layer, polygons in shapes.items():
-        merged = gdstk.boolean(polygons, [], "or", layer=layer[0], datatype=layer[1])
-        if layer == NPC:
-            merged = gdstk.offset(merged, 0.135, join="miter", layer=layer[0], datatype=layer[1])
-            merged = gdstk.offset(merged, -0.135, join="miter", layer=layer[0], datatype=layer[1])
-        cell.add(*merged)
-    cell.add(*labels)
-    library.write_gds(path)
+    drawing.write(path, canvas.cell("col_slice4"))
 
 
 if __name__ == "__main__":

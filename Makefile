@@ -44,11 +44,11 @@ macro-tt: build
 	signoff sim signoff/sram16x16.toml macro --corner tt
 
 # Read energy by block at tt: a scratch copy of the macro bench with one supply a block, on the
-# col_slice4 that a column bench run extracts.
+# blocks as a leakage bench run simulates them, so extracted wherever signoff has a layout.
 ENERGY_RUNS := build/energy_split
 energy-split: build
-	signoff sim signoff/sram16x16.toml column --corner tt --out $(ENERGY_RUNS)/column
-	$(PYTHON) -m gulf_sense.energy run $(ENERGY_RUNS)/macro --run $(ENERGY_RUNS)/column/spec/column/tt
+	signoff sim signoff/sram16x16.toml leakage --corner tt --out $(ENERGY_RUNS)/leakage
+	$(PYTHON) -m gulf_sense.energy run $(ENERGY_RUNS)/macro --run $(ENERGY_RUNS)/leakage/spec/leakage/tt
 
 # The 40-sample offset set at every corner on the extracted col_slice4, then the reduced-split
 # reads against the yield prediction. The record goes to doc/yield_check.txt; a corner whose

@@ -276,4 +276,8 @@ those blocks are drawn.
      - medium
      - col_slice4's GDS must come out unchanged after the move, and both of its patches must
        still move their rows.
-     - Open: the shared layout module comes with the drawn array.
+     - ``layout/drawing.py`` holds the layers, contacts and devices, and col_slice4 draws
+       through a canvas with its own origin and stretch. Its GDS was compared shape by shape
+       before and after the move (2,027 polygons and every label alike), and the asymmetric
+       latch wire of the patch still lands at x = 7.255 to 7.62 um in slice 2. Both patches
+       are applied by ``signoff run`` in CI, which must catch each.

@@ -103,12 +103,26 @@ def split_top(text):
     return "\n".join(lines) + "\n"
 
 
+SLICE_SUBCKT = re.compile(r"^\.subckt col_slice4 .*?^\.ends[^\n]*$", re.MULTILINE | re.DOTALL)
+KIT_SUBCKT = re.compile(r"^\.subckt sky130_fd_sc_hd__\S+ .*?^\.ends[^\n]*$", re.MULTILINE | re.DOTALL)
+
+
 def extracted_slice(cells):
     """The col_slice4 subcircuit out of a signoff run's cells file."""
-    match = re.search(r"^\.subckt col_slice4 .*?^\.ends[^\n]*$", cells, re.MULTILINE | re.DOTALL)
+    match = SLICE_SUBCKT.search(cells)
     if not match:
         raise SplitError("no col_slice4 subcircuit in the cells file")
     return match.group(0) + "\n"
+
+
+def other_blocks(cells):
+    """A signoff run's cells file less col_slice4 and the kit's cells: the array, the replica and
+    the sequencer as that run simulated them, extracted or schematic."""
+    rest = KIT_SUBCKT.sub("", SLICE_SUBCKT.sub("", cells))
+    for block in ("array16x16", "replica_sae", "sram_ctrl"):
+        if not re.search(rf"^\.subckt {block}\s", rest, re.MULTILINE):
+            raise SplitError(f"no {block} subcircuit in the cells file")
+    return rest
 
 
 # SCRATCH DECK
@@ -124,8 +138,8 @@ def corner_header(run_deck):
 
 def make(tree, out, pdk_root, run, schematic=False, stop_ns=None):
     """Write the scratch copy of the macro bench of the checkout `tree` into `out`, with the
-    corner header of the signoff column run folder `run` and its extracted col_slice4, or the
-    schematic slices."""
+    corner header and the blocks of the signoff leakage run folder `run`, and its extracted
+    col_slice4 or the schematic slices."""
     tree, out, run = Path(tree), Path(out), Path(run)
     out.mkdir(parents=True, exist_ok=True)
     spice = tree / "spice"
@@ -138,9 +152,8 @@ def make(tree, out, pdk_root, run, schematic=False, stop_ns=None):
     else:
         slices = extracted_slice((run / "cells.spice").read_text())
     (out / "slices.spice").write_text(split_slices(slices))
-    top = (spice / "sram16x16.spice").read_text().replace(
-        ".include array16x16.spice", f".include {spice / 'array16x16.spice'}")
-    (out / "sram16x16.spice").write_text(split_top(top))
+    (out / "blocks.spice").write_text(other_blocks((run / "cells.spice").read_text()))
+    (out / "sram16x16.spice").write_text(split_top((spice / "sram16x16.spice").read_text()))
 
     bench = (tree / "benches" / "macro.sp").read_text()
     title, body = bench.split("\n", 1)
@@ -154,11 +167,7 @@ def make(tree, out, pdk_root, run, schematic=False, stop_ns=None):
     if stop_ns is not None:
         body = re.sub(r"^tran (\S+) \S+$", rf"tran \1 {stop_ns:g}n", body, flags=re.M)
 
-    cells_lines = [f".include {Path(pdk_root) / KIT_CELLS}",
-                   f".include {spice / 'bitcell.spice'}",
-                   f".include {spice / 'replica_sae.spice'}",
-                   f".include {tree / 'build' / 'ctrl' / 'sram_ctrl.spice'}",
-                   ".include slices.spice"]
+    cells_lines = [f".include {Path(pdk_root) / KIT_CELLS}", ".include blocks.spice", ".include slices.spice"]
     globals_line = ".global " + " ".join(net for _, net in BLOCKS if net != "VDD")
     header = corner_header(run / "run.sp")
     deck = [title, "* read energy by block, macro bench", header, globals_line, *cells_lines, body]
@@ -219,7 +228,7 @@ def main(argv=None):
         command.add_argument("out")
         command.add_argument("--tree", default=".", help="checkout whose design is measured")
         command.add_argument("--run", required=True,
-                             help="folder of a signoff column run at tt: its corner header and extracted slice")
+                             help="folder of a signoff leakage run at tt: its corner header and blocks")
         command.add_argument("--schematic", action="store_true", help="the schematic slices instead")
         command.add_argument("--stop-ns", type=float)
     post = sub.add_parser("post", help="energy by block of a finished run")

@@ -37,6 +37,7 @@ SLICE_SPLITS_MV = (20.0, 50.0, 125.0, 1000.0)  # one per slice; the last sets t_
 SLICE_READS = ((1, 11.0, 20.0), (0, 21.0, 30.0))  # expected Q and window (ns) of the timed reads
 
 REPLICA_NETLIST = "spice/replica_sae.spice"
+DRAWN_BLOCKS = ("array16x16", "replica_sae", "col_slice4")
 COLUMN_DECK = "benches/column.sp"
 REPLICA_SAVE = ".save v(rwl) v(xreplica.rbl) v(xreplica.det)"
 KIT_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
@@ -137,7 +138,7 @@ def decks(root, header, netlist):
         "detector": compose("model: detector trip point", header, netlist,
                             [f".include {root / 'benches/model_detector.sp'}"]),
         "ctrl": compose("model: sequencer CLK to WL", header, netlist,
-                        [f".include {root / 'spice/array16x16.spice'}", stimulus(CTRL_CYCLES, CTRL_STOP_NS),
+                        [stimulus(CTRL_CYCLES, CTRL_STOP_NS),
                          wire_loads(root),
                          f".include {root / 'benches/model_ctrl.sp'}"]),
         "column": compose("model: one column read", header, netlist, [column_body(root)]),
@@ -146,6 +147,21 @@ def decks(root, header, netlist):
         "macro": compose("model: two reads of the macro", header, netlist,
                          [macro, stimulus(MACRO_CYCLES, MACRO_STOP_NS), f".include {root / 'benches/model_macro.sp'}"]),
     }
+
+
+def cell_sources(netlist, cells):
+    """The heading that signoff's cells file gives each cell, such as "col_slice4, extracted by
+    Magic", so that a run shows whether a block is simulated from its layout."""
+    sources = {}
+    for cell in cells:
+        definition = re.search(rf"^\.subckt\s+{re.escape(cell)}\s", netlist, re.MULTILINE | re.IGNORECASE)
+        if not definition:
+            raise BenchError(f"the cells file defines no {cell}")
+        headings = re.findall(rf"^\* ({re.escape(cell)}(?:,[^\n]*)?)$", netlist[:definition.start()], re.MULTILINE)
+        if not headings:
+            raise BenchError(f"the cells file gives {cell} no heading")
+        sources[cell] = headings[-1]
+    return sources
 
 
 # RUNS
@@ -501,6 +517,8 @@ def access_error_pct(model_ns, reference_ns):
 
 def bench(root, folder, header, netlist, vdd):
     root, folder = Path(root), Path(folder)
+    for cell, source in cell_sources(Path(netlist).read_text(), DRAWN_BLOCKS).items():
+        print(f"netlist: {cell} as '{source}'")
     texts = decks(root, Path(header), Path(netlist))
 
     def simulate(name, raw_name):

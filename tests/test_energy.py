@@ -97,6 +97,17 @@ def test_extracted_slice_is_cut_from_the_cells_file():
         energy.extracted_slice("* nothing\n")
 
 
+def test_other_blocks_keep_the_array_replica_and_sequencer():
+    blocks = ".subckt array16x16 BL0 VDD VSS\n.ends\n.subckt replica_sae RWL VDD VSS\n.ends\n" \
+             ".subckt sram_ctrl CLK VDD VSS\nX1 A VSS VSS VDD VDD Y sky130_fd_sc_hd__inv_1\n.ends\n"
+    kit = ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\n.ends\n"
+    rest = energy.other_blocks("* cells\n" + kit + blocks + EXTRACTED)
+    assert ".subckt array16x16" in rest and ".subckt replica_sae" in rest and ".subckt sram_ctrl" in rest
+    assert "sky130_fd_sc_hd__inv_1 A" not in rest and "col_slice4" not in rest
+    with pytest.raises(energy.SplitError, match="replica_sae"):
+        energy.other_blocks(blocks.replace("replica_sae", "other") + EXTRACTED)
+
+
 def run(currents, cycles=CYCLES):
     """Constant block currents (A) a read cycle, by block, and 1 mA of sequencer in writes."""
     stop = (macro.FIRST_EDGE_NS + macro.PERIOD_NS * (len(cycles) + 1)) * 1e-9

@@ -364,3 +364,35 @@ def test_column_path_fails_without_a_saved_node(tmp_path):
     del vectors["v(xslice.xs0_xsa_set_b)"]
     with pytest.raises((model.BenchError, raw.RawError)):
         model.column_path(write_read(tmp_path, vectors), "xslice.xs0_xsa_")
+
+
+# CELL SOURCES
+
+CELLS_FILE = """* The cells of bench model
+* col_slice4, extracted by Magic
+.subckt col_slice4 BL0 VDD VSS
+.ends
+* array16x16
+* comment of the schematic file
+.subckt array16x16 BL0 WL0 VDD VSS
+.ends array16x16
+* replica_sae, extracted by Magic
+.subckt replica_sae RWL RPRE_B SAE DONE VDD VSS
+.ends
+"""
+
+
+def test_cell_sources_name_each_definition():
+    sources = model.cell_sources(CELLS_FILE, model.DRAWN_BLOCKS)
+    assert sources == {"array16x16": "array16x16", "replica_sae": "replica_sae, extracted by Magic",
+                       "col_slice4": "col_slice4, extracted by Magic"}
+
+
+def test_cell_sources_fail_on_a_missing_cell():
+    with pytest.raises(model.BenchError, match="defines no replica_sae"):
+        model.cell_sources(CELLS_FILE.replace(".subckt replica_sae", ".subckt other"), model.DRAWN_BLOCKS)
+
+
+def test_cell_sources_fail_without_a_heading():
+    with pytest.raises(model.BenchError, match="no heading"):
+        model.cell_sources(".subckt array16x16 A\n.ends\n", ["array16x16"])

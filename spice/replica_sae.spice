@@ -41,8 +41,6 @@ XR14 RBL VSS VDD VSS replica_cell
 XR15 RBL VSS VDD VSS replica_cell
 
 * BITLINE LOAD
-* wire over 16 rows, 40 um at 0.2 fF/um
-CRBL RBL VSS 8f
 * column slice drains as on a bitline, all held off: equaliser, write stack, SA access
 XLEQ RBL VDD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLWR RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

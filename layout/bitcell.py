@@ -10,9 +10,9 @@ WL_Y = (0.14, 0.29)  # wordline poly, across the whole cell width
 WL_STRAP_Y = 0.275  # centre of the met2 wordline strap and of its contacts in a strap column
 VSS_RAIL_Y = 0.84  # centre of the met2 VSS rail, on the centre VSS contact's stack
 VSS_LI_Y = (0.335, 0.505)  # li1 VSS rail joining the pull-down sources
-VDD_LI_Y = (2.19, 2.41)  # li1 VDD rail, centred on the VDD edge
+VDD_LI_Y = (2.13, 2.3)  # li1 VDD rail along the VDD edge
 Q_X = -0.715  # Q (the node the BL access device drives): li1 strip from x Q_X -+ 0.085,
-Q_LI_Y = (0.675, 2.02)  # over these y, 0.17 above the li1 VSS rail
+Q_LI_Y = (0.675, 1.94)  # over these y, 0.17 above the li1 VSS rail
 NWELL_Y = 1.43  # n-well from here to the VDD edge
 
 # Rows, from the bitline edge up
@@ -67,9 +67,13 @@ def draw(canvas, x=0.0, y=0.0, mirrored=False):
         box(POLY, side * inner, GATE_Y - 0.075, side * (outer + 0.15), GATE_Y + 0.075)
 
     # PULL-UPS
+    # The drain contacts' li1 reaches sideways rather than up, to keep clear of the VDD rail.
     box(DIFF, -0.86, PU_ROW[0], 0.86, PU_ROW[1])
+    middle = sum(PU_ROW) / 2
     for contact in (Q_X, 0.0, -Q_X):
-        cell.licon_column(contact, *PU_ROW)
+        box(LICON, contact - 0.085, middle - 0.085, contact + 0.085, middle + 0.085)
+    for side in (-1, 1):
+        box(LI, side * -Q_X - 0.165, middle - 0.085, side * -Q_X + 0.165, middle + 0.085)
 
     # CROSS-COUPLING
     # Q reaches the right gate on li1; QB reaches the left gate's contact, out beyond Q, on met1.
@@ -90,7 +94,7 @@ def draw(canvas, x=0.0, y=0.0, mirrored=False):
         box(LI, contact - 0.085, VSS_LI_Y[0], contact + 0.085, PD_ROW[0] + 0.1)
     cell.stack(0.0, VSS_RAIL_Y)
     box(LI, -half, VDD_LI_Y[0], half, VDD_LI_Y[1])
-    box(LI, -0.085, PU_ROW[1] - 0.1, 0.085, VDD_LI_Y[0])
+    box(LI, -0.085, middle - 0.165, 0.085, VDD_LI_Y[0])
 
     # WELL AND IMPLANTS
     box(NWELL, -half, NWELL_Y, half, HEIGHT)

@@ -1,14 +1,19 @@
 import sys
 from pathlib import Path
 
+import bitcell
 import drawing
 from drawing import DIFF, LI, LICON, MCON, MET1, MET2, MET2_TEXT, NSDM, NWELL, POLY, PSDM, TAP
 
 # COLUMN
 ROWS = 16
 ACTIVE_ROWS = 8
-ROW_PITCH = 2.5
-COLUMN_HEIGHT = ROWS * ROW_PITCH
+COLUMN_HEIGHT = ROWS * bitcell.HEIGHT
+STRAP_WIDTH = 2.4  # tap column left of the cells
+CELL_X = STRAP_WIDTH + bitcell.WIDTH / 2
+PAD_X = 1.9  # wordline contacts, and the RWL spine over them
+IMPLANT_SPLIT = 1.5  # p-tap implant left of it, the cells' nsdm right of it
+RWL_Y = -2 * bitcell.HEIGHT
 
 # TRACKS (periphery coordinates: RBL at 2.695, the BLB track on VDD at 5.605)
 WIDTH = 5.9
@@ -36,13 +41,18 @@ licon_column, mcon, via, stack, pad = canvas.licon_column, canvas.mcon, canvas.v
 row = canvas.row
 
 
-def tap_row(top, kind):
+def tap(left, right, top):
     bottom = top - 0.41
-    box(TAP, TAP_LEFT, bottom, TAP_RIGHT, top)
-    x = TAP_LEFT + 0.12
-    while x + 0.17 <= TAP_RIGHT - 0.12 + 1e-9:
+    box(TAP, left, bottom, right, top)
+    x = left + 0.12
+    while x + 0.17 <= right - 0.12 + 1e-9:
         box(LICON, x, bottom + 0.12, x + 0.17, bottom + 0.29)
         x += 0.34
+
+
+def tap_row(top, kind):
+    bottom = top - 0.41
+    tap(TAP_LEFT, TAP_RIGHT, top)
     strap = VSS_STRAP if kind == "PT" else VDD_STRAP
     left, right = (strap - 0.15, TAP_RIGHT) if kind == "PT" else (TAP_LEFT, strap + 0.15)
     box(LI, left, bottom, right, top)
@@ -251,13 +261,80 @@ def wells_and_implants(top, bottom):
             box(NWELL, 0.0, lower_edge, WIDTH, upper_edge)
 
 
+# REPLICA COLUMN
+def column():
+    """Sixteen cells from y = 0 down, rows paired on their bitline edges, with the tap column."""
+    height = bitcell.HEIGHT
+    for index in range(ROWS):
+        mirrored = index % 2 == 1
+        edge = -(index + 1 if not mirrored else index) * height
+        bitcell.draw(canvas, CELL_X, edge, mirrored)
+
+        # Q onto the VSS rail below it
+        cell = bitcell.Placed(canvas, CELL_X, edge, mirrored)
+        cell.box(LI, bitcell.Q_X - 0.085, bitcell.VSS_LI_Y[1], bitcell.Q_X + 0.085, bitcell.Q_LI_Y[0])
+
+        # Wordline out to its contact, jogged away from the partner row's wordline
+        cell.box(POLY, PAD_X - CELL_X, bitcell.WL_Y[0], -bitcell.WIDTH / 2, bitcell.WL_Y[1])
+        cell.box(POLY, PAD_X - CELL_X - 0.135, bitcell.WL_Y[0], PAD_X - CELL_X + 0.135, 0.5)
+        cell.pad(PAD_X - CELL_X, 0.5)
+        cell.mcon(PAD_X - CELL_X, 0.5)
+
+        # VSS rail on met2 out to the strap
+        cell.box(MET2, VSS_STRAP - CELL_X - 0.16, bitcell.VSS_RAIL_Y - 0.16, 0.0, bitcell.VSS_RAIL_Y + 0.16)
+        cell.via(VSS_STRAP - CELL_X, bitcell.VSS_RAIL_Y)
+
+    # WORDLINES: RWL spine over the active rows, idle rows onto VSS
+    pairs = range(0, ROWS, 2)
+    for index in pairs:
+        edge = -(index + 1) * height
+        if index >= ACTIVE_ROWS:
+            box(MET1, VSS_STRAP - 0.15, edge - 1.0, PAD_X + 0.115, edge + 1.0)
+    spine_top = -height + 0.5
+    spine_bottom = -ACTIVE_ROWS * height + 0.5 - 0.145 - 0.5
+    box(MET1, PAD_X - 0.115, spine_bottom, PAD_X + 0.115, spine_top + 0.145)
+    via(PAD_X, RWL_Y)
+    box(MET2, 0.0, RWL_Y - 0.16, PAD_X, RWL_Y + 0.16)
+    label("RWL", 0.2, RWL_Y, layer=MET2_TEXT)
+
+    # TAPS: p-taps on the bitline edges, n-taps on the VDD edges
+    for index in pairs:
+        edge = -(index + 1) * height
+        tap(0.55, 1.25, edge + 0.205)
+        box(LI, VSS_STRAP - 0.15, edge - 0.205, 1.25, edge + 0.205)
+        box(MCON, VSS_STRAP - 0.085, edge - 0.085, VSS_STRAP + 0.085, edge + 0.085)
+        box(PSDM, 0.0, edge - 1.52, IMPLANT_SPLIT, edge + 1.52)
+        box(NSDM, IMPLANT_SPLIT, edge - 1.52, STRAP_WIDTH, edge + 1.52)
+    well_edge = height - bitcell.NWELL_Y
+    implant_edge = height - (bitcell.PU_ROW[0] - 0.125)
+    bottom = -COLUMN_HEIGHT
+    for index in range(0, ROWS + 1, 2):
+        edge = -index * height
+        centre = max(min(edge, -0.385), bottom + 0.385)
+        tap(0.7, 1.6, centre + 0.205)
+        rail = (edge - 0.17, edge + 0.17)
+        box(LI, 0.7, min(centre - 0.205, rail[0]), STRAP_WIDTH, max(centre + 0.205, rail[1]))
+        box(NSDM, 0.0, max(edge - implant_edge, bottom), STRAP_WIDTH, min(edge + implant_edge, 0.0))
+        box(NWELL, 0.0, max(edge - well_edge, bottom), STRAP_WIDTH, min(edge + well_edge, 0.0))
+
+        # cells' VDD rail onto the BLB track
+        if edge == 0.0 or edge == bottom:
+            inward = -1 if edge == 0.0 else 1
+            box(LI, VDD_STRAP - 0.085, min(edge, edge + inward * 0.5), VDD_STRAP + 0.085, max(edge, edge + inward * 0.5))
+            spot = edge + inward * 0.3
+        else:
+            spot = edge
+        box(MCON, VDD_STRAP - 0.085, spot - 0.085, VDD_STRAP + 0.085, spot + 0.085)
+
+
 # WHOLE CELL
 def draw():
     global shift
-    shift = -COLUMN_HEIGHT - 0.3
+    column()
+    shift = -COLUMN_HEIGHT - 0.2
     edge = periphery()
-    wells_and_implants(0.0, edge)
-    box(MET1, VSS_STRAP - 0.15, edge, VSS_STRAP + 0.15, 0.3)
+    wells_and_implants(0.2, edge)
+    box(MET1, VSS_STRAP - 0.15, edge, VSS_STRAP + 0.15, -shift)
     box(MET1, VDD_STRAP - 0.15, edge, VDD_STRAP + 0.15, 0.3)
     label("VSS", VSS_STRAP, -3.0)
     label("VDD", VDD_STRAP, -3.0)

@@ -312,7 +312,7 @@ def column():
         edge = -index * height
         centre = max(min(edge, -0.385), bottom + 0.385)
         tap(0.7, 1.6, centre + 0.205)
-        rail = (edge - 0.17, edge + 0.17)
+        rail = (max(edge - 0.17, bottom), min(edge + 0.17, 0.0))
         box(LI, 0.7, min(centre - 0.205, rail[0]), STRAP_WIDTH, max(centre + 0.205, rail[1]))
         box(NSDM, 0.0, max(edge - implant_edge, bottom), STRAP_WIDTH, min(edge + implant_edge, 0.0))
         box(NWELL, 0.0, max(edge - well_edge, bottom), STRAP_WIDTH, min(edge + well_edge, 0.0))

@@ -15,10 +15,10 @@ PAD_X = 1.9  # wordline contacts, and the RWL spine over them
 IMPLANT_SPLIT = 1.5  # p-tap implant left of it, the cells' nsdm right of it
 RWL_Y = -2 * bitcell.HEIGHT
 
-# TRACKS (periphery coordinates: RBL at 2.695, the BLB track on VDD at 5.605)
-WIDTH = 5.9
-RBL_X = 2.695
-VDD_STRAP = 5.605
+# TRACKS
+WIDTH = STRAP_WIDTH + bitcell.WIDTH
+RBL_X = round(CELL_X - bitcell.BL_X, 3)
+VDD_STRAP = round(CELL_X + bitcell.BL_X, 3)  # the BLB track
 VSS_STRAP = 0.4
 DET_X = 1.51
 SEB_X = 2.6
@@ -26,6 +26,10 @@ SAE_X = 4.0
 DONE_X = 4.9
 TAP_LEFT = 0.7
 TAP_RIGHT = 5.3
+
+# The periphery is placed by hand around RBL and the BLB track.
+if (RBL_X, VDD_STRAP) != (2.695, 5.605):
+    raise ValueError("the bitline tracks moved: redraw the periphery around them")
 
 bands = []  # (bottom, top, kind) for wells and implants
 shift = 0.0  # periphery y origin in the cell
@@ -92,7 +96,9 @@ def periphery():
     """Bitline load, replica precharge, detectors and drivers, top edge at y = 0."""
     tracks = {}
 
-    # RBL PULL-UPS: equaliser and precharge on one diffusion, SA access beside it
+    # RBL PULL-UPS
+    # The equaliser dummy and the replica precharge share one diffusion; the SA access dummy
+    # sits beside them.
     top = -0.8
     row(2.085, top, 1.0, [("VDD", 0.29), 0.15, ("RBL", 0.34), 0.15, ("VDD", 0.29)])
     middle = top - 0.5
@@ -117,7 +123,7 @@ def periphery():
         supply_column(x, middle, tap_top - 0.2)
     tap_bottom = tap_row(tap_top, "NT")
 
-    # DETECTOR PULL-UPS: SAE detector left of RBL, DONE detector right of it
+    # DETECTOR PULL-UPS
     top = tap_bottom - 0.8
     row(0.9, top, 0.84, [("VDD", 0.29), 0.15, ("DET", 0.34), 0.15, ("VDD", 0.29)])
     row(2.95, top, 2.0, [("VDD", 0.29), 0.15, ("DONE", 0.34), 0.15, ("VDD", 0.34), 0.15,
@@ -178,7 +184,7 @@ def periphery():
     seb_y = gate_bar(3.19, 4.81, top, SEB_X)
     stack(SEB_X, seb_y)
     tracks["SEB"] = [seb_y]
-    to_track(DET_X, top - 0.5, SEB_X)
+    to_track(DET_X, top - 0.5, SEB_X)  # the SEB drain sits under the DET track
     tracks["SEB"].append(top - 0.5)
     sae_y = top - 0.875
     mcon(3.51, sae_y)
@@ -284,7 +290,7 @@ def column():
         cell.box(MET2, VSS_STRAP - CELL_X - 0.16, bitcell.VSS_RAIL_Y - 0.16, 0.0, bitcell.VSS_RAIL_Y + 0.16)
         cell.via(VSS_STRAP - CELL_X, bitcell.VSS_RAIL_Y)
 
-    # WORDLINES: RWL spine over the active rows, idle rows onto VSS
+    # WORDLINES
     pairs = range(0, ROWS, 2)
     for index in pairs:
         edge = -(index + 1) * height
@@ -297,16 +303,16 @@ def column():
     box(MET2, 0.0, RWL_Y - 0.16, PAD_X, RWL_Y + 0.16)
     label("RWL", 0.2, RWL_Y, layer=MET2_TEXT)
 
-    # TAPS: p-taps on the bitline edges, n-taps on the VDD edges
+    # TAPS
+    well_edge = height - bitcell.NWELL_Y
+    implant_edge = height - (bitcell.PU_ROW[0] - 0.125)
     for index in pairs:
         edge = -(index + 1) * height
         tap(0.55, 1.25, edge + 0.205)
         box(LI, VSS_STRAP - 0.15, edge - 0.205, 1.25, edge + 0.205)
         box(MCON, VSS_STRAP - 0.085, edge - 0.085, VSS_STRAP + 0.085, edge + 0.085)
-        box(PSDM, 0.0, edge - 1.52, IMPLANT_SPLIT, edge + 1.52)
-        box(NSDM, IMPLANT_SPLIT, edge - 1.52, STRAP_WIDTH, edge + 1.52)
-    well_edge = height - bitcell.NWELL_Y
-    implant_edge = height - (bitcell.PU_ROW[0] - 0.125)
+        box(PSDM, 0.0, edge - (height - implant_edge), IMPLANT_SPLIT, edge + (height - implant_edge))
+        box(NSDM, IMPLANT_SPLIT, edge - (height - implant_edge), STRAP_WIDTH, edge + (height - implant_edge))
     bottom = -COLUMN_HEIGHT
     for index in range(0, ROWS + 1, 2):
         edge = -index * height
@@ -317,10 +323,11 @@ def column():
         box(NSDM, 0.0, max(edge - implant_edge, bottom), STRAP_WIDTH, min(edge + implant_edge, 0.0))
         box(NWELL, 0.0, max(edge - well_edge, bottom), STRAP_WIDTH, min(edge + well_edge, 0.0))
 
-        # cells' VDD rail onto the BLB track
+        # VDD rail onto the BLB track
         if edge == 0.0 or edge == bottom:
             inward = -1 if edge == 0.0 else 1
-            box(LI, VDD_STRAP - 0.085, min(edge, edge + inward * 0.5), VDD_STRAP + 0.085, max(edge, edge + inward * 0.5))
+            box(LI, VDD_STRAP - 0.085, min(edge, edge + inward * 0.5),
+                VDD_STRAP + 0.085, max(edge, edge + inward * 0.5))
             spot = edge + inward * 0.3
         else:
             spot = edge

@@ -26,7 +26,7 @@ CCLK CLK VSS 4.4f
 CDONE_N DONE_N VSS 36f
 
 * WIRES
-* RWL over the array, 70 um of met2 (0.2 fF/um, about 60 ohm); RPRE_B and DONE as long
+* RWL over the array, 70 um of met2 at 0.2 fF/um and about 60 ohm; RPRE_B and DONE 66 um each
 CRWL RWL VSS 7f
 RRWL RWL RWL_FAR 60
 CRWL_FAR RWL_FAR VSS 7f

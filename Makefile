@@ -35,7 +35,7 @@ generated:
 build/gds/col_slice4.gds: layout/col_slice4.py layout/drawing.py
 	$(PYTHON) layout/col_slice4.py $@
 
-build/gds/replica_sae.gds: layout/replica_sae.py layout/drawing.py
+build/gds/replica_sae.gds: layout/replica_sae.py layout/bitcell.py layout/drawing.py
 	$(PYTHON) layout/replica_sae.py $@
 
 # SIZING TABLES

@@ -9,7 +9,7 @@ SIGNOFF_JOBS ?= $(shell $(PYTHON) -c "import os; gb = os.sysconf('SC_PAGE_SIZE')
 
 all: build macro-tt
 
-build: ctrl generated build/gds/col_slice4.gds
+build: ctrl generated build/gds/col_slice4.gds build/gds/array16x16.gds
 
 # SEQUENCER
 ctrl: $(CTRL)/sram_ctrl.spice
@@ -34,6 +34,9 @@ generated:
 # LAYOUT
 build/gds/col_slice4.gds: layout/col_slice4.py layout/drawing.py
 	$(PYTHON) layout/col_slice4.py $@
+
+build/gds/array16x16.gds: layout/array16x16.py layout/bitcell.py layout/drawing.py
+	$(PYTHON) layout/array16x16.py $@
 
 # SIZING TABLES
 tables:

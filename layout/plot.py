@@ -6,6 +6,7 @@ import klayout.lay as lay
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/col_slice4.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/img/col_slice4.png"
+width, height = (int(value) for value in sys.argv[3:5]) if len(sys.argv) > 4 else (520, 1240)
 layer_properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = lay.LayoutView()
@@ -26,4 +27,4 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(png, 520, 1240)
+view.save_image(png, width, height)

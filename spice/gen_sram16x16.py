@@ -2,9 +2,11 @@
 import sys
 from pathlib import Path
 
-from gen_array16x16 import BIT_LINE_UM, METAL_FF_PER_UM, WORD_LINE_UM
-
 BITS = range(16)
+# first-cut array outline for the wires around it
+WORD_LINE_UM = 16 * 3.5
+BIT_LINE_UM = 16 * 2.5
+METAL_FF_PER_UM = 0.2
 # drawn width of one col_slice4 with its supply and SAE straps (layout/col_slice4.py)
 SLICE_WIDTH_UM = 16.25
 SLICES_UM = 4 * SLICE_WIDTH_UM

@@ -19,29 +19,30 @@ CBLB2 BLB2 VSS 20f
 CBLB3 BLB3 VSS 20f
 
 * PRECHARGE CONTROL
+* The operating point is already the precharged state, so PRE_B rises 0.1 ns in.
 * other 12 columns: 36 pfet gates 1/0.15 at about 1.5 fF = 54 fF, plus 12 x 4.06 um (a quarter of the
 * drawn slice) x 0.2 fF/um = 9.75 fF
-VPRE PRE_SOURCE VSS PULSE(0 {vdd} 1n 100p 100p 20n 40n)
+VPRE PRE_SOURCE VSS PULSE(0 {vdd} 0.1n 100p 100p 20n 40n)
 XPREBUF PRE_SOURCE VSS VSS VDD VDD PRE_B sky130_fd_sc_hd__buf_4
 CPREREST PRE_B VSS 64f
 
 * SENSE ENABLE
 * the macro's SAE net is about 100 fF for 16 columns, so the other 12 add 100 x 12/16 = 75 fF
-VSAE SAE_SOURCE VSS PULSE(0 {vdd} 2.3n 100p 100p 20n 40n)
+VSAE SAE_SOURCE VSS PULSE(0 {vdd} 1.4n 100p 100p 20n 40n)
 XSAEBUF SAE_SOURCE VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 CSAEREST SAE VSS 75f
 
 * SPLIT SOURCES
 * One bitline of each pair is stepped down through 5 kohm after precharge ends. 5 kohm x 20 fF
 * is 0.1 ns, so the split has settled long before SAE.
-VSPLITBL0 SPLIT_BL0 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBLB0 SPLIT_BLB0 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBL1 SPLIT_BL1 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBLB1 SPLIT_BLB1 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBL2 SPLIT_BL2 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBLB2 SPLIT_BLB2 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBL3 SPLIT_BL3 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
-VSPLITBLB3 SPLIT_BLB3 VSS PULSE({vdd} {vdd} 1.3n 100p 100p 20n 40n)
+VSPLITBL0 SPLIT_BL0 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBLB0 SPLIT_BLB0 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBL1 SPLIT_BL1 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBLB1 SPLIT_BLB1 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBL2 SPLIT_BL2 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBLB2 SPLIT_BLB2 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBL3 SPLIT_BL3 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
+VSPLITBLB3 SPLIT_BLB3 VSS PULSE({vdd} {vdd} 0.4n 100p 100p 20n 40n)
 RSPLITBL0 SPLIT_BL0 BL0 5k
 RSPLITBLB0 SPLIT_BLB0 BLB0 5k
 RSPLITBL1 SPLIT_BL1 BL1 5k
@@ -126,12 +127,15 @@ while step < steps
     end
     set source_bl = vsplitbl{$&slice}
     set source_blb = vsplitblb{$&slice}
-    alter @{$source_bl}[pulse] = [ $&supply $&level_bl 1.3n 100p 100p 20n 40n ]
-    alter @{$source_blb}[pulse] = [ $&supply $&level_blb 1.3n 100p 100p 20n 40n ]
+    alter @{$source_bl}[pulse] = [ $&supply $&level_bl 0.4n 100p 100p 20n 40n ]
+    alter @{$source_blb}[pulse] = [ $&supply $&level_blb 0.4n 100p 100p 20n 40n ]
     let slice = slice + 1
   end
 
-  tran 10p 4.2n
+* At ss, Q is still moving at the end of the window for a split within 0.25 mV of the offset,
+* so the window keeps its 1.9 ns after SAE. A 20 ps step moved one offset in six by a bisection
+* step, so the step is held to 15 ps.
+  tran 15p 3.3n
   set tranplot = $curplot
   setplot $searchplot
   let last = length({$tranplot}.time) - 1

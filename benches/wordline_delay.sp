@@ -135,5 +135,9 @@ XARRAY BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB
 .meas tran wordline_delay_ps param='1e12*(far-near)'
 
 .save v(BL0) v(BL15)
+
+* The resistive extraction holds about 15,000 resistors, down to the well's 10 Gohm pieces. The
+* default sparse solver did not reach 0.3 ns in two minutes, while KLU runs the whole bench in two.
+.options klu
 .tran 20p 2.3n uic
 .end

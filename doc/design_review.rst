@@ -194,8 +194,8 @@ The fourth review read the project at commit 41809a5 with the plan for the whole
 ran the macro and column benches on the extracted slices, a DC sweep of a precharge PMOS at fs
 and 85 C, OpenSTA on the synthesised sequencer at the kit's slow and fast libraries without wire
 parasitics, and moved the col_slice4 GDS by one pitch in a scratch folder. R17, R19, R20, R23
-and R25 concern the array and replica drawn, and R18 the placed sequencer. These stay open until
-those blocks are drawn.
+and R25 concern the array and replica drawn, and R18 the placed sequencer, which stays open until
+the sequencer is placed.
 
 .. list-table::
    :header-rows: 1
@@ -218,7 +218,9 @@ those blocks are drawn.
        strap.
      - high
      - A 16.4 um group pitch, or one strap moved 0.14 um inward and signed off again.
-     - Open: the drawn array.
+     - The array's groups and the floorplan's slices sit at 16.4 um, and col_slice4 is not
+       redrawn. Each strap column carries VDD and VSS on met1 where col_slice4's straps arrive.
+       DRC of the slices placed side by side comes with the top level.
    * - R18
      - The flow synthesises the sequencer again, and its netlist differs from the simulated one
        in four cells.
@@ -231,13 +233,19 @@ those blocks are drawn.
      - medium
      - The array's own configuration extracts with resistance, with a wordline delay row and a
        fault that drops one strap via.
-     - Open: the drawn array.
+     - ``signoff/array16x16.toml``, extracted with resistance: row wordline_delay (50 ps) and the
+       own row wordline_strapped (20 ps), 9.1 ps at tt, 4.9 ps at ss, 9.0 ps at ff. The fault
+       ``wordline_strap_via`` reads 31.4 ps at ss and fails wordline_strapped. The macro's
+       benches keep capacitance only, because the resistive macro run at ss had not finished
+       after 60 CPU minutes, against 15.8 with capacitance only.
    * - R20
      - Unlisting the bitcell breaks the snm, write_margin, column, long_write and model benches.
      - medium
      - The bitcell stays listed, and gets a layout key only where every bench still finds
        ``bitcell_half``.
-     - Open: the drawn array.
+     - The bitcell stays listed as a schematic. The array's extraction is flat and holds no
+       ``bitcell_half``, so snm, write_margin, column and long_write run on the schematic cell,
+       and the datasheet says which rows rest on it.
    * - R21
      - Every read swings a bitline of every column the whole supply, and only the path from RBL
        through DONE to the wordline gates moves that energy.
@@ -262,7 +270,9 @@ those blocks are drawn.
      - medium
      - array16x16 and replica_sae join the model bench's cell list, and its deck is shown to
        simulate their extractions.
-     - Open: the drawn array and replica.
+     - The model bench's cell list holds array16x16 and replica_sae, the deck no longer includes
+       the typed-out array, and every run prints the definition it simulates (``netlist:
+       array16x16 as 'array16x16, extracted by Magic'``). Row model_agreement at every corner.
    * - R24
      - WEN opens with the wordline, so a lead taken over the wordlines alone leaves the write
        driver fighting precharge, and later clock gates eat hold margin.

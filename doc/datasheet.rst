@@ -8,15 +8,17 @@ voltage-latched sense amplifiers (FSPA-VLSA), fired by a replica column that als
 wordline pulse. A sequencer synthesised to sky130_fd_sc_hd latches the inputs, predecodes the row
 and times precharge, wordline and write.
 
-Unless a figure says otherwise, it is of commit 721de19: the macro bench's figures come from
-``signoff sim signoff/sram16x16.toml macro --corner C`` at each corner in a clean clone, and every
-other figure from that clone's ``.ci/run`` (``signoff run``), whose own macro bench runs ngspice
-lost to an out-of-memory kill caused by other simulations on the machine. The clean-clone ``.ci/run`` of
-commit f4e1429, which changed documents only, gave the same macro figures with both
-configurations SIGNOFF PASS. col_slice4 is simulated
-from its Magic extraction (capacitance only) and the bitcell array, replica_sae and the sequencer from their
-schematics with estimated wire loads. Figures marked "model" come from the real-number model,
-and figures marked "flow" from the stock OpenROAD flow on the sequencer.
+Unless a figure says otherwise, it is of the clean-clone ``.ci/run`` of commit 8bcd9d7
+(``signoff run`` on every configuration). col_slice4, array16x16 and replica_sae are simulated
+from their Magic extractions (capacitance only in the macro's benches; the array's own row takes
+its wire resistance too) and the sequencer from its synthesised netlist on the kit's cell
+transistors. The bitcell itself stays a schematic, because its extraction inside the array holds
+no half cell that the SNM bench could open. The rows that rest on the schematic cell and on
+estimated bitline loads are the read SNM, the bitcell write (``write_margin``), the long write,
+the column bench (split and reads, and the model's column parameters), and the offset, noise and
+held-write benches of col_slice4, whose bitlines are 20 fF capacitors. Figures marked "model"
+come from the real-number model, and figures marked "flow" from the stock OpenROAD flow on the
+sequencer.
 
 Ports
 -----
@@ -70,9 +72,9 @@ and the write drivers stay still in reads and idle cycles.
 .. image:: img/read_ss.png
    :width: 480
 
-A read at ss (word 1, cycle 50 of the macro bench at commit 721de19): PRE_B rises 0.33 ns after
-CLK, RWL at 0.59 ns and the wordline at 0.60 ns. DONE (0.73 ns) ends the wordline at 1.03 ns, SAE
-rises at 1.09 ns with a least split of 1.15 V, and the last Q settles at 1.83 ns. The plot is made by ``python3 -m
+A read at ss (word 1, cycle 50 of the macro bench of the CI run above): PRE_B rises 0.32 ns after
+CLK, RWL at 0.62 ns and the wordline at 0.65 ns. DONE (0.79 ns) ends the wordline at 1.10 ns, SAE
+rises at 1.21 ns with a least split of 1.06 V, and the last Q settles at 1.95 ns. The plot is made by ``python3 -m
 gulf_sense.plots read FOLDER doc/img/read_ss.png --cycle 50`` on that run's macro folder.
 
 Timing
@@ -92,8 +94,8 @@ Timing
      - 1.0 ns
      - flow: 0.474 ns of slack at the slow library, 0.124 ns at the fast one; transistors: ``setup`` bench
    * - Access time, CLK to the last Q
-     - 1.84 ns worst (ss), 1.14 ns at tt
-     - extracted col_slice4
+     - 1.97 ns worst (ss), 1.21 ns at tt
+     - extracted
    * - Cycle time, CLK high and low
      - 5 ns, 2.5 ns each
      - the clock of the macro bench at every corner
@@ -104,7 +106,7 @@ Timing
 The cycle time is the one at which the whole macro, the setup bench and the sequencer's flow run
 in CI, and each passes there (the benches at every corner). In the macro bench the inputs change 1.5 ns after
 each rising edge, 1.0 ns ahead of the setup time. Precharge is off (PRE_B above VDD - 0.45 V)
-before any wordline, RWL or WEN reaches 20 % of VDD, by 52 ps at ff and 86 to 148 ps at the other
+before any wordline, RWL or WEN reaches 20 % of VDD, by 61 ps at ff and 96 to 163 ps at the other
 corners (row precharge_lead).
 
 The setup bench drives the synthesised sequencer with a real replica column and the macro's
@@ -125,39 +127,39 @@ Specification
      - Source
    * - Read access time, CLK to the last Q
      - 4.5 ns or less (stretch 3.0 ns)
-     - 1.837 ns
+     - 1.966 ns
      - ss
-     - extracted col_slice4
+     - extracted
    * - Bitline split at SAE, least column
      - 90 mV or more
-     - 746 mV
+     - 679 mV
      - fs
-     - extracted col_slice4
+     - extracted
    * - Sense-amplifier offset sigma, 40 samples, no trim
      - 12 mV or less (stretch 8 mV)
-     - 6.79 mV (stretch met)
+     - 6.81 mV (stretch met)
      - ss
      - extracted col_slice4
    * - Bitcell read static noise margin, no mismatch, -40 and 85 C
      - 120 mV or more
      - 311 mV
      - sf, 85 C
-     - schematic (the bitcell is not drawn)
+     - schematic bitcell
    * - Checkerboard and inverse patterns, words right with Q held
      - 32 of 32 at every corner
      - 32
      - every corner
-     - extracted col_slice4
+     - extracted
    * - Read energy per word, tt, 1.8 V, 27 C
      - 8 pJ or less
-     - 6.88 pJ
+     - 6.96 pJ
      - tt
-     - extracted col_slice4
+     - extracted
    * - Model access time against transistors
      - 15 % or less
-     - 3.73 %
+     - 4.34 %
      - fs
-     - model against extracted col_slice4
+     - model against extracted
    * - Sequencer bench failures and unknown outputs after reset
      - 0
      - 0 (12,000 accesses)
@@ -179,14 +181,15 @@ Specification
      -
      - flow
 
-The project's own rows (the table of ``signoff run``) add the precharge lead (52 ps at ff, at
-least 0 ps), the offset mean (worst 0.91 mV at ss, within 5 mV), the largest systematic offset of
+The project's own rows (the table of ``signoff run``) add the precharge lead (61 ps at ff, at
+least 0 ps), the offset mean (worst 0.89 mV at ss, within 5 mV), the largest systematic offset of
 the four drawn slices (1.25 mV at ss, within 3 mV), the bitcell write through the write driver
 (0.470 ns from WL to flip at sf, -40 C, within 1 ns), the slice's current in a held write (0.91 uA
 at ff, within 1.5 uA), the power-up read,
 the write with CLK held high for 10 us, the column bench, the setup bench, the latch noise and
-the count of unconstrained clock-gate pins in the flow (0). Every row is met, the stretch rows
-included.
+the count of unconstrained clock-gate pins in the flow (0). The drawn array and replica add the
+far cell's wordline delay (9.1 ps at tt, within 50 ps and 20 ps) and RWL to SAE (0.593 ns at ss,
+within 0.7 ns) in their own configurations. Every row is met, the stretch rows included.
 
 Corners
 -------
@@ -207,65 +210,71 @@ Corners
      - 1.62 V, -40 C
      - 1.62 V, 85 C
    * - Access time (ns)
-     - 1.141
-     - 1.837
-     - 0.864
-     - 1.593
-     - 1.420
+     - 1.212
+     - 1.966
+     - 0.915
+     - 1.703
+     - 1.501
    * - CLK to WL, WL to SAE, SAE to Q of the slowest read (ns)
-     - 0.377, 0.331, 0.433
-     - 0.603, 0.489, 0.745
-     - 0.295, 0.273, 0.297
-     - 0.504, 0.446, 0.643
-     - 0.485, 0.378, 0.557
+     - 0.406, 0.371, 0.434
+     - 0.651, 0.561, 0.754
+     - 0.319, 0.299, 0.297
+     - 0.554, 0.502, 0.646
+     - 0.518, 0.430, 0.554
    * - Precharge lead (ps)
-     - 85.5
-     - 148.0
-     - 52.4
-     - 95.9
-     - 130.8
+     - 95.8
+     - 163.0
+     - 61.0
+     - 107.5
+     - 133.2
    * - Model access time (ns)
-     - 1.105
-     - 1.799
-     - 0.838
-     - 1.563
-     - 1.367
+     - 1.170
+     - 1.910
+     - 0.889
+     - 1.666
+     - 1.438
    * - Least split at SAE, macro (mV)
-     - 1090
-     - 1150
-     - 1100
-     - 1438
-     - 746
+     - 996
+     - 1007
+     - 1020
+     - 1268
+     - 679
+   * - Least split at SAE, column (mV)
+     - 1069
+     - 1063
+     - 1097
+     - 1365
+     - 733
    * - Offset sigma, slice 0, 40 samples (mV)
      - 6.33
+     - 6.81
+     - 6.20
      - 6.79
-     - 6.19
-     - 6.78
      - 6.35
    * - Offset mean, slice 0, 40 samples (mV)
      - 0.74
-     - 0.91
+     - 0.89
      - 0.76
-     - 0.60
-     - 0.66
+     - 0.61
+     - 0.68
    * - Read energy, worst read (pJ)
-     - 6.88
-     - 5.42
-     - 8.81
-     - 5.49
-     - 5.59
+     - 6.96
+     - 5.39
+     - 8.94
+     - 5.47
+     - 5.67
    * - Write energy, worst write (pJ)
-     - 4.92
-     - 3.83
-     - 6.69
-     - 3.80
-     - 4.13
+     - 4.80
+     - 3.68
+     - 6.57
+     - 3.74
+     - 4.10
    * - Standby current (uA)
      - 0.018
-     - 0.005
-     - 2.45
      - 0.004
-     - 1.73
+     - 3.67
+     - 0.009
+     - 2.12
    * - Words right
      - 32
      - 32
@@ -276,14 +285,15 @@ Corners
 Read and write energy are the charge drawn from the macro's own supply over one 5 ns cycle
 times VDD, worst of the 32 reads and 32 writes of the macro bench, from ``python3 -m
 gulf_sense.macro post`` on the macro folders of the run above. The read energy row of the
-specification holds at tt only; at ff (1.98 V, 85 C) a read draws 8.81 pJ. The standby current
+specification holds at tt only; at ff (1.98 V, 85 C) a read draws 8.94 pJ. The standby current
 is taken by the ``leakage`` bench (``signoff sim signoff/sram16x16.toml leakage --corner
-tt,ss,ff,sf,fs``, commit 721de19, extracted col_slice4): the macro after reset with CLK, EN and
-every input low, averaged from 40 to 60 ns, with every node still from 20 ns on.
+tt,ss,ff,sf,fs`` at commit 8bcd9d7 with the documents of this revision, the same circuits): the
+macro after reset with CLK, EN and every input low, averaged from 40 to 60 ns. At sf it is still
+settling (11.8 nA from 20 to 40 ns, 9.0 nA after).
 
-The read energy by block at tt comes from ``make energy-split`` (commit 1fcb8ab, the same
-circuit as 721de19), which runs a scratch copy of the macro bench with one supply a block on the
-extracted slices:
+The read energy by block at tt comes from ``make energy-split`` (commit cca9a7a, the same
+circuits as 8bcd9d7), which runs a scratch copy of the macro bench with one supply a block on the
+blocks as the leakage bench simulates them, here all three extracted:
 
 .. list-table::
    :header-rows: 1
@@ -292,29 +302,30 @@ extracted slices:
      - Mean of 32 reads (pJ)
      - Worst read (pJ)
    * - Precharge and bitlines
-     - 1.260
-     - 1.321
+     - 1.185
+     - 1.250
    * - Sequencer
-     - 1.467
-     - 2.099
+     - 1.556
+     - 2.206
    * - Sense amplifiers
-     - 1.609
-     - 1.806
+     - 1.619
+     - 1.809
    * - Replica
-     - 1.184
-     - 1.183
+     - 1.220
+     - 1.220
    * - Q drivers
-     - 0.210
-     - 0.407
+     - 0.203
+     - 0.408
    * - Write drivers
      - 0.002
      - 0.071
    * - Total
-     - 5.727
-     - 6.882
+     - 5.781
+     - 6.958
 
 The worst read flips all 16 outputs and is followed by a write of the other data, whose data
-lines flip in the read's low phase (0.72 pJ of the sequencer and write drivers).
+lines flip in the read's low phase (about 0.7 pJ of the sequencer and write drivers). The scratch
+copy's total equals the macro bench's 6.958 pJ at tt.
 
 Offset and yield
 ----------------
@@ -325,7 +336,7 @@ Offset and yield
 The sense-amplifier offset is intrinsic, with no trim. Over all four slices of the 40-sample set
 (160 amplifiers, ``make yield-check`` at commit 721de19, record in ``doc/yield_check.txt``) the
 mean is 1.10 to 1.29 mV and the sigma 7.27 to 7.87 mV. A bit reads wrong with probability
-Phi(-(split - |mean|) / sigma), so at the least split of 668 mV (column bench at fs) a bit lies
+Phi(-(split - |mean|) / sigma), so at the least split of 679 mV (macro bench at fs) a bit lies
 over 80 sigma from failing, and at the specification's 90 mV over 11 sigma.
 The word yield is the sixteenth power of the bit yield. At a reduced split of 10 mV the 320
 reads of each corner's set fail 32 to 34 times against 28 to 34 predicted, inside the 99.7 %
@@ -364,20 +375,25 @@ Area
      - Area (um2)
      - Source
    * - col_slice4, four of them
-     - 2,708 (677.06 each, 16.25 x 41.665 um)
+     - 2,708 (677.06 each, 16.25 x 41.665 um, at a 16.4 um pitch)
      - drawn, signoff's ``col_slice4.area_um2``
-   * - Array, 16 x 16 cells at 3.5 x 2.5 um
-     - 2,240
-     - estimate (the bitcell is not drawn)
-   * - Replica column, 16 cells
-     - 140 and its detector and drivers
-     - estimate
+   * - array16x16, 16 x 16 cells of 3.5 x 2.3 um and four strap columns
+     - 2,418.9 (65.6 x 36.8 um)
+     - drawn, signoff's ``array16x16.area_um2``
+   * - replica_sae, 16 replica cells with its detectors and drivers
+     - 311.99 (5.9 x 52.88 um)
+     - drawn, signoff's ``replica_sae.area_um2``
    * - Sequencer
      - 2,797 (die, 52.89 um square; 815 of cells)
      - flow, 33 % utilisation
-   * - Total
-     - about 7,890
-     - sum of the above
+   * - Macro
+     - about 8,500 (108.4 x 78.5 um)
+     - floorplan: the sequencer's die at the macro's height, then the array above the slices and
+       the replica column on the right
+
+The macro's height is the array above the slices (36.8 + 41.665 um). Its width is the sequencer
+at that height (2,797 um2 over 78.5 um, 35.6 um), the four slices at 16.4 um with the last
+slice's straps (66.9 um) and the replica column (5.9 um). The top level is not drawn yet.
 
 .. image:: img/col_slice4.png
    :width: 200
@@ -385,6 +401,29 @@ Area
 The four slices of col_slice4 are drawn by ``layout/col_slice4.py`` at a 3.5 um column pitch and
 pass DRC (KLayout and Magic), LVS (188 devices, 21 ports) and extraction (144.0 fF of wiring).
 Without mismatch the largest offset of the four extracted slices is 1.25 mV at ss.
+
+.. image:: img/array16x16.png
+   :width: 560
+
+The array is drawn by ``layout/array16x16.py`` from the 6T cell of ``layout/bitcell.py`` (3.5 x
+2.3 um, rows mirrored so that neighbours share their bitline contacts and VDD edge). Each group
+of four columns has a 2.4 um strap column on its left with the substrate and n-well taps, VDD and
+VSS on met1 where the slices' straps arrive, and a via from each met2 wordline down to its poly.
+The poly wordline runs on through every strap column. The array passes DRC, LVS (256 cells,
+2,048 drawn transistors) and a resistive extraction in ``signoff/array16x16.toml``. The far cell of a row sees its
+wordline 9.1 ps after the near one at tt, 3.8 ps at ss and 9.0 ps at ff (rows wordline_delay,
+at most 50 ps, and wordline_strapped, at most 20 ps).
+
+.. image:: img/replica_sae.png
+   :width: 110
+
+The replica column (``layout/replica_sae.py``) repeats the array's cell in the array's row pitch,
+with the BL-side node tied to VSS, the BLB track on VDD, rows 0 to 7 on RWL and rows 8 to 15 on
+VSS, beside a tap column. The dummy drains, the replica precharge, the SAE detector and driver
+and the DONE detector sit below it. It passes DRC, LVS and extraction in
+``signoff/replica_sae.toml``, where RWL to SAE with four drawn slices on SAE takes 0.389 ns at
+tt, 0.593 ns at ss and 0.312 ns at ff (row rwl_to_sae, at most 0.7 ns). The pictures are made
+by ``$PYTHON_EXE layout/plot.py GDS PNG WIDTH HEIGHT``.
 
 Model
 -----
@@ -399,8 +438,9 @@ with the split dV = I_cell t / C_BL from the wordline's rise, the latch term zer
 |dV - V_os| exceeds dV_out, and a Gaussian offset V_os for each amplifier from a fixed seed. The
 model bench measures every parameter on its own block at the corner (the sequencer netlist with
 the wordline loads, the column bench, a DC sweep of the replica detector, the extracted slice at
-four splits) and compares the model with a transistor run of the whole macro. The model is 21 to
-53 ps early at every corner, within 3.73 %.
+four splits) and compares the model with a transistor run of the whole macro, which simulates the
+extracted array, replica and slices. The model is 24 to 65 ps early at every corner, within
+4.34 %.
 
 Planted faults
 --------------
@@ -423,6 +463,9 @@ Planted faults
    * - wordline_ignores_done
      - the wordline gates take a constant 1 in place of the inverted DONE
      - ctrl_bench_failures (12,050 failed checks)
+   * - wordline_strap_via
+     - row 5's via from the met2 wordline to its poly missing in strap column 3
+     - wordline_strapped in ``signoff/array16x16.toml`` (31.1 to 36.0 ps)
 
 Each is a patch under ``tests/faults/`` that ``signoff run`` applies to a copy of the project.
 The bitcell fault moves the model's inputs (bitline capacitance +12 %, CLK to wordline +6.7 %,

@@ -864,3 +864,118 @@ bench was run again at each corner in the same clone, and further whole-macro ru
 only while CI was not running. The Makefile's job count already keeps CI itself within memory.
 The clean-clone run of commit f4e1429, alone on the machine, passed both configurations in 132
 CPU minutes and gave the same macro figures.
+
+Wordline bench stalled on the resistive extraction
+--------------------------------------------------
+
+The array's own row needs its wordlines extracted with resistance, because a capacitance-only
+extraction puts all 32 gates of a row on one node and reads about 3 ps whatever the straps
+(review R19). The resistive extraction holds 2,048 transistors, 15,333 resistors and 22,156
+capacitors on 9,436 nodes, and the n-well pieces of VDD reach 10 Gohm. On it the first bench
+spent about 9 minutes on the operating point, where every cell sits balanced at its metastable
+point, and the transient then did not reach 0.3 ns in two minutes with ngspice's default sparse
+solver. The bench now powers up with row 5's wordline and the write drivers on, so that row
+holds a known state without an operating point, and runs on KLU, which gives the whole 2.3 ns in
+about two CPU minutes a corner. At tt it reads 9.06 ps, where the capacitance-only extraction
+read 2.9 ps in 34 seconds.
+
+One missing strap via passes 50 ps
+----------------------------------
+
+With a strap column on the left of every group, the far group's cells sit at most 14 um of poly
+from a strap, and the drawn array reads 9.1 ps at tt, 3.8 ps at ss and 9.0 ps at ff between the
+far and near cell of row 5 (clean-clone CI run of commit 8bcd9d7; at ss two runs outside CI read
+4.6 and 4.9 ps, because the step control moves that figure by about 1 ps). With row 5's via in
+strap column 3 dropped, the last group is fed through about 30 um of poly from strap column 2
+and the figure reads 31.1 to 36.0 ps over the three corners, still inside the 50 ps that the plan
+set for the far cell. A missing via in another strap column leaves its groups fed from both
+sides, and a run of row 5's extracted wordline with its 32 access gates alone read less for each
+of them.
+So the 50 ps row stays as the budget, and an own row, wordline_strapped, holds the same figure at
+20 ps, twice what a strapped row gives. The fault fails that row.
+
+Resistive array in the macro
+----------------------------
+
+The macro bench at ss took 15.8 CPU minutes with the array extracted as capacitance only (and
+11.1 minutes with the schematic array), and had not finished after 68 CPU minutes with the array
+extracted with resistance, when it was stopped (``signoff sim`` with a scratch configuration
+whose array had ``parasitics = "rc"``). The macro's benches therefore keep capacitance only, and
+the wordline's resistance is judged on the array alone.
+
+Shorter offset window
+---------------------
+
+Each offset sample runs 12 transients of one col_slice4. The first nanosecond of each was idle,
+because the operating point is already the precharged state. PRE_B now rises at 0.1 ns, the
+split at 0.4 ns and SAE at 1.4 ns, with the intervals between them unchanged, and each step runs
+``tran 15p 3.3n`` instead of ``tran 10p 4.2n``. That takes 37 % of the Newton iterations of a
+sample away. Over the 40-sample set every offset of the four slices came out the same at tt, and
+at ss six of 160 moved by one bisection step (0.5 mV). Slice 0's sigma moved from 6.794 to 6.806
+mV at ss and its mean from 0.913 to 0.888 mV. KLU or device bypass moved ss offsets by up to 2 mV,
+because they change the state in which the output latch starts, and a 20 ps step moved four of
+24 by 0.5 mV in the same direction, so neither was taken. At ss a split within 0.5 mV of the
+offset still leaves Q moving at the end of the window, so the figures near the offset depend
+on where the latch starts by about one bisection step.
+
+Replica slower once drawn
+-------------------------
+
+The drawn replica column fires SAE later than its schematic did. In the column bench at tt WL to
+SAE grew from 0.299 to 0.362 ns and the least split from 971 to 1069 mV (``signoff sim
+signoff/sram16x16.toml column --corner tt``, schematic replica at commit a074f79 against the
+extracted one at 74d9d8e). The drawn RBL carries 11.1 fF of wiring against the 8 fF that the
+schematic assumed, and the detector, SAE driver and DONE lines carry their own. On its own row
+the replica reads 0.389 ns from RWL to SAE at tt against 0.263 ns for the schematic without any
+RBL wire, and 0.593 against 0.389 ns at ss. Every row keeps a wide margin (the split at SAE is
+set by the DONE path, not by the replica's speed), so nothing was changed. The drawn array then
+took more than that split back. Its wordlines are heavier than their estimate, so CLK to WL grew
+by 24 to 50 ps in the macro bench while RWL and DONE stayed, which leaves each cell less time
+before DONE closes its wordline (at ss, 0.604 ns to the wordline and 1268 mV of split with the
+schematic array, 0.651 ns and 1007 mV with the drawn one).
+
+The read energy by block at tt (``make energy-split``, worst read and mean of 32, in pJ) moved
+as below. The first column is the read path's design (commit 1fcb8ab, slices extracted, the
+array and replica as schematics with estimated wires). The second has the floorplan's lines
+between blocks (commit a074f79), the third the array and replica extracted too (commit cca9a7a).
+The worst read rose by 0.076 pJ in all, inside the 0.3 pJ that would have called for a search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Read path, worst / mean
+     - Floorplan lines, worst / mean
+     - Array and replica drawn, worst / mean
+   * - Precharge and bitlines
+     - 1.321 / 1.260
+     - 1.348 / 1.287
+     - 1.250 / 1.185
+   * - Sequencer
+     - 2.099 / 1.467
+     - 2.133 / 1.483
+     - 2.206 / 1.556
+   * - Sense amplifiers
+     - 1.806 / 1.609
+     - 1.807 / 1.609
+     - 1.809 / 1.619
+   * - Replica
+     - 1.183 / 1.184
+     - 1.189 / 1.190
+     - 1.220 / 1.220
+   * - Q drivers
+     - 0.407 / 0.210
+     - 0.407 / 0.210
+     - 0.408 / 0.203
+   * - Write drivers
+     - 0.071 / 0.002
+     - 0.071 / 0.002
+     - 0.071 / 0.002
+   * - Total
+     - 6.882 / 5.727
+     - 6.951 / 5.775
+     - 6.958 / 5.781
+
+The sequencer's share grows by 0.07 pJ with the drawn wordlines, which now carry the poly, the
+met2 strap and the 32 gates of a row as extracted, and the replica's by 0.03 pJ with its drawn
+RBL. The bitlines give back 0.10 pJ.

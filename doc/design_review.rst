@@ -234,8 +234,8 @@ the sequencer is placed.
      - The array's own configuration extracts with resistance, with a wordline delay row and a
        fault that drops one strap via.
      - ``signoff/array16x16.toml``, extracted with resistance: row wordline_delay (50 ps) and the
-       own row wordline_strapped (20 ps), 9.1 ps at tt, 4.9 ps at ss, 9.0 ps at ff. The fault
-       ``wordline_strap_via`` reads 31.4 ps at ss and fails wordline_strapped. The macro's
+       own row wordline_strapped (20 ps), 9.1 ps at tt, 3.8 ps at ss, 9.0 ps at ff. The fault
+       ``wordline_strap_via`` reads 31.1 to 36.0 ps and fails wordline_strapped at every corner. The macro's
        benches keep capacitance only, because the resistive macro run at ss had not finished
        after 60 CPU minutes, against 15.8 with capacitance only.
    * - R20

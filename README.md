@@ -29,118 +29,87 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-The figures below are of commit 721de19, whose circuits are those of this revision. Every row
-except the macro bench's comes from its clean-clone `.ci/run` (`signoff run` on each
-configuration). In that run ngspice lost the five macro bench runs to an out-of-memory kill
-caused by other simulations on the machine, so the macro bench's figures come from `signoff sim
-signoff/sram16x16.toml macro --corner C` at each corner in the same clone. The clean-clone
-`.ci/run` of commit f4e1429 (documents only changed) gave the same macro figures, digit for
-digit, with both configurations SIGNOFF PASS in 132 CPU minutes (23 minutes on 8 cores). col_slice4 is simulated from its Magic extraction
-(capacitance only), while the bitcell array, replica_sae and the synthesised sequencer are
-schematics with estimated wire loads, junction areas on every device and the array's wires at
-the drawn 3.5 um column pitch. The macro runs at a 5 ns cycle (2.5 ns high and low). The worst
+The figures below come from the clean-clone `.ci/run` of commit 8bcd9d7 (`signoff run` on every
+configuration), whose circuits are those of this revision. col_slice4, array16x16 and
+replica_sae are simulated from their Magic extractions (capacitance only in the macro's benches),
+and the synthesised sequencer from its netlist on the kit's cell transistors. The bitcell stays a
+schematic for the read SNM, the write margin, the column bench and the long write, whose bitlines
+carry estimated wire loads. The macro runs at a 5 ns cycle (2.5 ns high and low). The worst
 corner is named. The [datasheet](doc/datasheet.rst) gives every row, the timing, the per-corner
 figures, energy, standby current and area.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.84 ns (tt 1.14 ns) | ss | extracted slices |
-| bitline split at SAE, least column | 90 mV or more | 746 mV | fs | extracted slices |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.79 mV | ss | extracted slices |
-| bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic |
-| checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted slices |
-| read energy per word | 8 pJ or less at tt | 6.88 pJ | tt | extracted slices |
-| model access time against transistors | 15 % or less | 3.73 % | fs | model against extracted slices |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.97 ns (tt 1.21 ns) | ss | extracted |
+| bitline split at SAE, least column | 90 mV or more | 679 mV | fs | extracted |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.81 mV | ss | extracted slices |
+| bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic cell |
+| checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted |
+| read energy per word | 8 pJ or less at tt | 6.96 pJ | tt | extracted |
+| model access time against transistors | 15 % or less | 4.34 % | fs | model against extracted |
 | sequencer bench failures, reset test | 0 | 0 of 12,000 accesses | | Icarus |
 | sequencer setup and hold slack at a 5 ns period, 5 % derate | 0 ns or more | 0.041 ns, 0.124 ns | fast, fast | OpenROAD flow |
 | sequencer routing violations | 0 | 0 | | OpenROAD flow |
 
-Every own row of `signoff/sram16x16.toml` is met as well, the stretch rows included. Among them,
+Every own row of the four configurations is met as well, the stretch rows included. Among them,
 precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and equaliser PMOS are off,
-before any wordline, RWL or WEN reaches 20 % of VDD, at every corner (least 52 ps, at ff).
+before any wordline, RWL or WEN reaches 20 % of VDD, at every corner (least 61 ps, at ff). The
+run took 178.9 CPU minutes, 38 minutes on 8 cores.
 
-### Read path
+### Schematic and drawn blocks
 
-The read path was mended before the array, the replica and the sequencer are drawn. PRE_B now
-comes from an o21ai_4 into an inv_16, and the wordline and RWL gates take the clock on the bottom
-of their NMOS stack. DONE comes from its own detector on the replica bitline with eight active
-replica cells, so the wordline closes at about 1.2 V of bitline swing instead of the whole
-supply. The SR latch's set devices are wider and the Q driver lighter, and the predecode is two
-levels of kept kit cells, which fits a 5 ns cycle at ss. The design notes give each step with its
-cause. Macro bench on the extracted slices, worst access, before (the design of commit 41809a5 at its
-10 ns cycle, `signoff sim` at each corner with the bench post of commit 2d0f819) and after
-(commit 721de19 at 5 ns, the runs named above):
-
-| figure | | tt | ss | ff | sf | fs |
-|---|---|---|---|---|---|---|
-| precharge lead (ps) | before | -156.9 | -235.8 | -189.9 | -344.9 | -69.8 |
-| | after | 85.5 | 148.0 | 52.4 | 95.9 | 130.8 |
-| CLK to WL (ns) | before | 0.365 | 0.573 | 0.287 | 0.486 | 0.467 |
-| | after | 0.377 | 0.603 | 0.295 | 0.504 | 0.485 |
-| WL to SAE (ns) | before | 0.377 | 0.561 | 0.304 | 0.488 | 0.446 |
-| | after | 0.331 | 0.489 | 0.273 | 0.446 | 0.378 |
-| SAE to Q (ns) | before | 0.507 | 0.892 | 0.336 | 0.818 | 0.621 |
-| | after | 0.433 | 0.745 | 0.297 | 0.643 | 0.557 |
-| access time (ns) | before | 1.249 | 2.025 | 0.928 | 1.792 | 1.534 |
-| | after | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
-| least split at SAE (mV) | before | 1592 | 1508 | 1685 | 1636 | 1106 |
-| | after | 1090 | 1150 | 1100 | 1438 | 746 |
-| read energy, worst read (pJ) | before | 7.22 | 5.66 | 9.28 | 5.52 | 5.97 |
-| | after | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
-
-The three terms are those of the slowest read. The tt read energy by block (`make
-energy-split`, extracted slices, worst read, before at 10 ns and after at 5 ns) moves from 1.78
-to 1.32 pJ in the precharge and bitlines, 1.98 to 2.10 pJ in the sequencer, 1.85 to 1.81 pJ in
-the sense amplifiers, 1.13 to 1.18 pJ in the replica and 0.42 to 0.41 pJ in the Q drivers. The
-aim of 6.0 pJ at tt was not reached: the worst read also carries 0.72 pJ of the next write's
-data lines, which flip in its low phase, and the design notes ("Bitlines swung the whole
-supply") give three attempts and why they stopped.
-
-Before the cycle time changed, the flow, the setup bench and the macro bench ran at 5 ns on the
-sequencer work alone, outside CI, and passed at every corner (design notes, "Predecode too slow
-for a 5 ns cycle"). CI now runs all three at 5 ns.
-
-Extracted against schematic, each at every corner. The extracted figures are from the runs above.
-The schematic ones are from `signoff sim signoff/sram16x16.toml macro column --schematic` at
-each corner on commit 721de19. Offset figures are of slice 0 over the 40-sample set; the
-schematic set was run at sf only (6.18 mV, commit 34235ea, same sense amplifier).
+Each figure at every corner, first with every block a schematic, then with the slices extracted
+(both from commit 721de19: `signoff sim signoff/sram16x16.toml macro --schematic` at each corner
+and the runs of its clean clone), then with the array and replica extracted too (the CI run
+above). The schematic offsets are from `signoff sim signoff/sram16x16.toml sa_offset --schematic`
+at each corner at commit a074f79. Offset figures are of slice 0 over the 40-sample set. They do
+not depend on the array or the replica, and moved by at most one 0.5 mV bisection step at ss with
+the offset bench's shorter window (design notes, "Shorter offset window").
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | access time (ns) | schematic | 0.966 | 1.525 | 0.736 | 1.327 | 1.219 |
-| access time (ns) | extracted | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
-| precharge lead (ps) | schematic | 105.8 | 184.2 | 70.2 | 132.8 | 146.7 |
-| precharge lead (ps) | extracted | 85.5 | 148.0 | 52.4 | 95.9 | 130.8 |
+| | slices extracted | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
+| | slices, array and replica extracted | 1.212 | 1.966 | 0.915 | 1.703 | 1.501 |
 | least split at SAE, macro (mV) | schematic | 1231 | 1237 | 1281 | 1527 | 877 |
-| least split at SAE, macro (mV) | extracted | 1090 | 1150 | 1100 | 1438 | 746 |
-| least split at SAE, column (mV) | schematic | 1115 | 1066 | 1145 | 1274 | 777 |
-| least split at SAE, column (mV) | extracted | 971 | 950 | 969 | 1139 | 668 |
-| offset sigma (mV) | extracted | 6.33 | 6.79 | 6.19 | 6.78 | 6.35 |
-| offset mean (mV) | extracted | 0.74 | 0.91 | 0.76 | 0.60 | 0.66 |
-| read energy (pJ) | schematic | 6.02 | 4.73 | 7.71 | 4.75 | 4.91 |
-| read energy (pJ) | extracted | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
+| | slices extracted | 1090 | 1150 | 1100 | 1438 | 746 |
+| | slices, array and replica extracted | 996 | 1007 | 1020 | 1268 | 679 |
+| offset sigma (mV) | schematic | 6.37 | 6.46 | 6.42 | 6.18 | 6.42 |
+| | extracted slices | 6.33 | 6.81 | 6.20 | 6.79 | 6.35 |
+| offset mean (mV) | schematic | 2.25 | 2.33 | 2.24 | 2.23 | 2.28 |
+| | extracted slices | 0.74 | 0.89 | 0.76 | 0.61 | 0.68 |
+| read energy, worst read (pJ) | schematic | 6.02 | 4.73 | 7.71 | 4.75 | 4.91 |
+| | slices extracted | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
+| | slices, array and replica extracted | 6.96 | 5.39 | 8.94 | 5.47 | 5.67 |
 
-The extraction slows the read by 16 to 20 %: SAE fires later because of the SAE strap, and SAE to
-the last Q grows because the latch, the SR stage and the Q driver carry their wiring. The 40-sample
-sigma of the extracted slice moves by up to 11 % whenever the slice is redrawn, because Magic
-numbers the devices anew and each device then takes another draw (design notes, "Offset after a
-redraw").
+The slices' extraction slows the read by 16 to 20 %, because SAE fires later behind the SAE strap
+and the latch, the SR stage and the Q driver carry their wiring. With the replica drawn, WL to SAE
+grows by another 26 to 72 ps, mostly from its RBL wire (11.1 fF against an 8 fF estimate). The
+drawn wordlines are heavier than their estimate, so CLK to WL grows by 24 to 50 ps while RWL and
+DONE stay where they were. Each cell then has less time before DONE closes its wordline, and the
+least split falls by 67 to 170 mV. The read energy at tt rises by 0.08 pJ (design notes,
+"Replica slower once drawn"). The sigma of the
+extracted slice moves by up to 11 % whenever the slice is redrawn, because Magic numbers the
+devices anew and each device then takes another draw (design notes, "Offset after a redraw").
+
+### Yield and noise
 
 The offset mean over all 160 amplifiers of each corner's set is 1.10 to 1.29 mV, with sigma 7.27
 to 7.87 mV (`make yield-check` at commit 721de19, record in `doc/yield_check.txt`, extracted
-slices). At the least split of 668 mV (column bench at fs) a bit lies over 80 sigma from failing,
+slices). At the least split of 679 mV (macro bench at fs) a bit lies over 80 sigma from failing,
 and at the specification's 90 mV over 11 sigma. At a reduced split of 10 mV each corner's set
 counted 32 to 34 wrong reads of 320 against 28 to 34 predicted, inside the binomial bounds. The
 model's million-word record (`make yield-record` at commit 721de19, `doc/yield_record.txt`) saw
 no wrong read at the measured split, and at three sigma its wrong bits and words lie inside their
-binomial bounds at every corner. The earlier miss at sf came from data words drawn from the same
-`$random` stream as the offsets (design notes, "Yield record at sf").
+binomial bounds at every corner.
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
 off, plus the noise that arrives during regeneration from the metastable point. It is 0.80 to
 1.14 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
 devices are silent in transient, so this is an estimate, and no noise is in the other figures.
+
+### The macro bench
 
 The macro bench writes a checkerboard to all 16 words, reads the even words then the odd ones,
 writing each word's inverse straight after its read, then reads all words back in order. A word
@@ -150,11 +119,16 @@ each Q drives a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF.
 
 ![One read at ss](doc/img/read_ss.png)
 
-One read at ss (cycle 50 of the macro bench, word 1, from the macro run of commit 721de19 named
-above). PRE_B rises 0.33 ns after the CLK pin, RWL at 0.59 ns and the wordline at 0.60 ns. DONE
-(0.73 ns) ends the wordline at 1.03 ns, SAE rises at 1.09 ns with a least split of 1.15 V, and the
-last Q settles at 1.83 ns. `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these
-times for any access of a run.
+One read at ss (cycle 50 of the macro bench, word 1, from the CI run above). PRE_B rises 0.32 ns
+after the CLK pin, RWL at 0.62 ns and the wordline at 0.65 ns. DONE (0.79 ns) ends the wordline
+at 1.10 ns, SAE rises at 1.21 ns with a least split of 1.06 V, and the last Q settles at 1.95 ns.
+`python3 -m gulf_sense.macro events FOLDER --cycle N` prints these times for any access of a
+run, and `python3 -m gulf_sense.plots read FOLDER PNG --cycle N` draws the plot.
+
+The read path was mended before the array and the replica were drawn: precharge released ahead
+of every line, DONE from its own detector on the replica bitline, a faster SR latch and a
+predecode that fits a 5 ns cycle. The design notes give each step with its before-and-after
+figures.
 
 ## Real-number model
 
@@ -167,12 +141,13 @@ a transistor run of the whole macro that writes two words and reads them back.
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model access time (ns) | 1.105 | 1.799 | 0.838 | 1.563 | 1.367 |
-| transistor access time (ns) | 1.141 | 1.820 | 0.862 | 1.587 | 1.420 |
-| difference | 3.12 % | 1.15 % | 2.73 % | 1.52 % | 3.73 % |
+| model access time (ns) | 1.170 | 1.910 | 0.889 | 1.666 | 1.438 |
+| transistor access time (ns) | 1.212 | 1.951 | 0.913 | 1.700 | 1.503 |
+| difference | 3.46 % | 2.08 % | 2.63 % | 2.00 % | 4.34 % |
 
-The figures are from the clean-clone run of commit 721de19. The model bench's transistor run
-keeps its own 10 ns clock.
+The figures are from the clean-clone run of commit 8bcd9d7, whose transistor runs simulate the
+extracted array, replica and slices (each run prints the definition it used). The model bench's
+transistor run keeps its own 10 ns clock.
 
 ## Layout
 
@@ -183,13 +158,36 @@ column pitch, 16.25 by 41.665 um with the supply and SAE straps. Each strip hold
 bitline end down, the precharge, the access devices, the latch and the footswitch, the sensing
 and SR-latch stages, and the write driver. The latch quad is two rows with TAIL in the middle of
 each (OUT A TAIL B OUTB above OUTB B TAIL A OUT), OUT and OUTB are routed as mirror images, and a
-VSS shield runs along every strip edge. The latch pull-ups take one more row of each strip,
-above its n-tap. `signoff run signoff/col_slice4.toml` passes DRC
-(KLayout and Magic), LVS (188 devices, 21 ports) and extraction (144.0 fF of wiring, capacitance
-only), and signoff gives an area of 677.1 um2 (clean-clone run of commit 721de19). Without
-mismatch, the largest offset of the four extracted slices is 1.25 mV at ss and 0.75 mV at best
-(row offset_systematic, at most 3 mV). The macro configuration simulates this extraction in
-every bench that holds col_slice4. The picture is made by `$PYTHON_EXE layout/plot.py`.
+VSS shield runs along every strip edge. Without mismatch, the largest offset of the four
+extracted slices is 1.25 mV at ss and 0.75 mV at tt and ff (row offset_systematic, at most 3 mV).
+
+![array16x16 as drawn](doc/img/array16x16.png)
+
+The array (`layout/array16x16.py`) repeats the 6T cell of `layout/bitcell.py`, 3.5 by 2.3 um
+with the schematic's device sizes, in 16 mirrored rows. Each group of four columns has a 2.4 um
+strap column on its left with the well and substrate taps, VDD and VSS, and a via from each met2
+wordline down to its poly, so groups and slices share the 16.4 um pitch and every bitline runs
+straight down into its slice on met1. The replica column (`layout/replica_sae.py`, below) is
+the same cell with its BL-side node tied to VSS, in the array's row pitch, above its dummy
+drains, precharge, detectors and SAE driver.
+
+<img src="doc/img/replica_sae.png" width="80" alt="replica_sae as drawn">
+
+Every drawn block has its own configuration (DRC in KLayout and Magic, LVS, extraction and one
+own row at tt, ss and ff), and `signoff/sram16x16.toml` gives each its `layout` key, so every
+bench that holds it simulates its extraction. The areas are signoff's (clean-clone run of commit
+8bcd9d7).
+
+| block | size (um) | area (um2) | own row | tt, ss, ff |
+|---|---|---|---|---|
+| col_slice4 | 16.25 x 41.665 | 677.06 | largest systematic offset, at most 3 mV | 0.75, 1.25, 0.75 mV |
+| array16x16 (resistive extraction) | 65.6 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 3.8, 9.0 ps |
+| replica_sae | 5.9 x 52.88 | 311.99 | RWL to SAE with four slices, at most 0.7 ns | 0.389, 0.593, 0.312 ns |
+
+The macro's floorplan (the sequencer's die at the macro's height, the array above the slices,
+the replica column on the right) gives about 108 by 78.5 um, 8,500 um2. The top level and the
+placed sequencer are not drawn yet. The pictures are made by `$PYTHON_EXE layout/plot.py GDS PNG
+WIDTH HEIGHT`.
 
 ## Ports
 
@@ -218,10 +216,12 @@ is listed in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make` | builds from source (sequencer synthesis, its CDL from OpenROAD's `write_cdl` turned into SPICE, typed-out netlists, the col_slice4 GDS) and runs the macro bench at tt, printing its figures |
+| `make` | builds from source (sequencer synthesis, its CDL from OpenROAD's `write_cdl` turned into SPICE, typed-out netlists, the GDS of the drawn blocks) and runs the macro bench at tt, printing its figures |
 | `make test` | what CI runs: the build, pytest, `signoff run` on every configuration in `signoff/`, then `signoff/pending` |
 | `signoff run signoff/col_slice4.toml` | DRC, LVS and extraction of the drawn slices, their systematic offset, and the layout fault |
-| `make energy-split` | the macro bench at tt in a scratch copy with one supply a block, printing the read energy of each block |
+| `signoff run signoff/array16x16.toml` | DRC, LVS and resistive extraction of the drawn array, its wordline delay, and the missing strap via |
+| `signoff run signoff/replica_sae.toml` | DRC, LVS and extraction of the drawn replica column, and its RWL to SAE delay |
+| `make energy-split` | the macro bench at tt in a scratch copy with one supply a block, on the blocks as a leakage run simulates them, printing the read energy of each block |
 | `make tables` | rebuilds the gm/ID, delay and threshold-mismatch tables in `gulf_sense/tables/` |
 | `make yield-check` | the 40-sample offset set on the extracted slices at every corner, with the reduced-split read count against the yield prediction; writes `doc/yield_check.txt` |
 | `make yield-record` | the model bench at every corner, then a million random word reads of the model at the measured split and at three offset sigmas against Phi; writes `doc/yield_record.txt` |
@@ -233,7 +233,7 @@ Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machi
 provides one (signoff, Magic, OpenROAD and its flow scripts, the SKY130 PDK, a Yosys with
 read_slang), installs the Python packages (with gdstk) and calls `make test`. It prints the CPU
 minutes of the whole run at its end, which must stay within 200 so that a 2-core machine ends it
-inside CI's 120 minutes (132 CPU minutes for commit f4e1429).
+inside CI's 120 minutes (178.9 CPU minutes for commit 8bcd9d7).
 
 ## Layout of the repository
 
@@ -244,7 +244,7 @@ inside CI's 120 minutes (132 CPU minutes for commit f4e1429).
 | `model/` | real-number SystemVerilog model of the macro, its bench and its yield loop |
 | `sim/` | the sequencer's self-checking Icarus bench and its runner |
 | `flow/` | OpenROAD-flow-scripts configuration, SDC, hooks and run script for the sequencer |
-| `layout/` | gdstk script of col_slice4 and the script that draws its picture |
+| `layout/` | one gdstk script a drawn block (bitcell, array, replica column, col_slice4), their shared layers and contacts (`drawing.py`), and the picture script |
 | `synth/` | Yosys script, the OpenROAD CDL script and the CDL-to-SPICE header rewrite for the sequencer |
 | `benches/` | ngspice decks; `macro_io.sp` is written by `python3 -m gulf_sense.macro stimulus` |
 | `gulf_sense/` | sizing tables, raw-file reader, figures of the benches, the model bench and yield record, the datasheet's plots |

@@ -918,6 +918,11 @@ because they change the state in which the output latch starts, and a 20 ps step
 offset still leaves Q moving at the end of the window, so the figures near the offset depend
 on where the latch starts by about one bisection step.
 
+With the array and the replica extracted in every bench and their own configurations added, the
+clean-clone ``.ci/run`` of commit 8bcd9d7 took 178.9 CPU minutes (38 minutes on 8 cores), inside
+the 200 that a 2-core machine allows. The array's configuration takes about 11 of them, its
+wordline bench and its fault at three corners each.
+
 Replica slower once drawn
 -------------------------
 

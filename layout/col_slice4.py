@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 import drawing
-from drawing import DIFF, LI, LICON, MCON, MET1, MET2, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA
+from drawing import DIFF, LI, LICON, MCON, MET1, MET2, NPC, NWELL, POLY, TAP, VIA
 
 PITCH = 3.5
 SLICES = 4
@@ -390,30 +390,11 @@ def draw():
 
 def wells_and_implants():
     """Full-width stripes: each band gets its implant, the p-type bands their n-well."""
-    implant = {"P": PSDM, "NT": NSDM, "N": NSDM, "PT": PSDM}
-    well = {"P": True, "NT": True, "N": False, "PT": False}
     ordered = sorted(bands, key=lambda item: -item[1])
-    edges = [ordered[0][1] + 0.2]
-    for upper, lower in zip(ordered, ordered[1:]):
-        gap_top, gap_bottom = upper[0], lower[1]
-        if gap_top - gap_bottom < 0.25:
-            raise ValueError(f"bands at {upper} and {lower} are too close")
-        if well[upper[2]] != well[lower[2]]:
-            inside = 0.18
-            outside = 0.34
-            if well[upper[2]]:
-                low, high = gap_bottom + outside, gap_top - inside
-            else:
-                low, high = gap_bottom + inside, gap_top - outside
-            if low > high + 1e-9:
-                raise ValueError(f"no room for the n-well edge between {upper} and {lower}")
-            edges.append((low + high) / 2)
-        else:
-            edges.append((gap_top + gap_bottom) / 2)
-    edges.append(ordered[-1][0] - 0.2)
+    edges = drawing.band_edges(ordered, ordered[0][1] + 0.2, ordered[-1][0] - 0.2)
     for (bottom, top, kind), upper_edge, lower_edge in zip(ordered, edges, edges[1:]):
-        box(implant[kind], CELL_LEFT, lower_edge, CELL_RIGHT, upper_edge, absolute=True)
-        if well[kind]:
+        box(drawing.BAND_IMPLANT[kind], CELL_LEFT, lower_edge, CELL_RIGHT, upper_edge, absolute=True)
+        if drawing.BAND_WELL[kind]:
             box(NWELL, CELL_LEFT, lower_edge, CELL_RIGHT, upper_edge, absolute=True)
 
 

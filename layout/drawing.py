@@ -32,6 +32,35 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
+# BANDS
+# Device bands are (bottom, top, kind): P and NT lie in the n-well, N and PT outside it.
+BAND_IMPLANT = {"P": PSDM, "NT": NSDM, "N": NSDM, "PT": PSDM}
+BAND_WELL = {"P": True, "NT": True, "N": False, "PT": False}
+
+
+def band_edges(ordered, top, bottom):
+    """Implant and well edges between bands ordered from the top, from top down to bottom. An
+    n-well edge keeps 0.18 inside to its own diffusion and 0.34 to the other."""
+    edges = [top]
+    for upper, lower in zip(ordered, ordered[1:]):
+        gap_top, gap_bottom = upper[0], lower[1]
+        if gap_top - gap_bottom < 0.25:
+            raise ValueError(f"bands at {upper} and {lower} are too close")
+        if BAND_WELL[upper[2]] != BAND_WELL[lower[2]]:
+            inside, outside = 0.18, 0.34
+            if BAND_WELL[upper[2]]:
+                low, high = gap_bottom + outside, gap_top - inside
+            else:
+                low, high = gap_bottom + inside, gap_top - outside
+            if low > high + 1e-9:
+                raise ValueError(f"no room for the n-well edge between {upper} and {lower}")
+            edges.append((low + high) / 2)
+        else:
+            edges.append((gap_top + gap_bottom) / 2)
+    edges.append(bottom)
+    return edges
+
+
 def unplaced(x0, y0, x1, y1, **options):
     return x0, y0, x1, y1
 

@@ -237,33 +237,15 @@ def periphery():
 
 def wells_and_implants(top, bottom):
     """Full-width stripes: each band gets its implant, the p-type bands their n-well."""
-    implant = {"P": PSDM, "NT": NSDM, "N": NSDM, "PT": PSDM}
-    well = {"P": True, "NT": True, "N": False, "PT": False}
     merged = {}
     for low, high, kind in bands:
         key = (round(high, 3), kind)
         merged[key] = (min(low, merged.get(key, (low, high))[0]), high, kind)
     ordered = sorted(merged.values(), key=lambda item: -item[1])
-    edges = [top]
-    for upper, lower in zip(ordered, ordered[1:]):
-        gap_top, gap_bottom = upper[0], lower[1]
-        if gap_top - gap_bottom < 0.25:
-            raise ValueError(f"bands at {upper} and {lower} are too close")
-        if well[upper[2]] != well[lower[2]]:
-            inside, outside = 0.18, 0.34
-            if well[upper[2]]:
-                low, high = gap_bottom + outside, gap_top - inside
-            else:
-                low, high = gap_bottom + inside, gap_top - outside
-            if low > high + 1e-9:
-                raise ValueError(f"no room for the n-well edge between {upper} and {lower}")
-            edges.append((low + high) / 2)
-        else:
-            edges.append((gap_top + gap_bottom) / 2)
-    edges.append(bottom)
+    edges = drawing.band_edges(ordered, top, bottom)
     for (low, high, kind), upper_edge, lower_edge in zip(ordered, edges, edges[1:]):
-        box(implant[kind], 0.0, lower_edge, WIDTH, upper_edge)
-        if well[kind]:
+        box(drawing.BAND_IMPLANT[kind], 0.0, lower_edge, WIDTH, upper_edge)
+        if drawing.BAND_WELL[kind]:
             box(NWELL, 0.0, lower_edge, WIDTH, upper_edge)
 
 

@@ -545,7 +545,7 @@ A scratch deck (clock buffer, the driver, four extracted col_slice4 on PRE_B, an
 
 Every smaller driver leaves the macro's ff lead near zero or below, so the inv_16 stays. It
 costs 0.14 pJ of read energy at tt and 17 ps of access time at tt (43 ps at ss) in the macro
-bench on the extracted slices. The new row precharge_lead holds the lead at 0 ps or more at
+bench on the extracted slices. The new row precharge_lead holds the precharge lead at 0 ps or more at
 every corner.
 
 Predecode too slow for a 5 ns cycle

@@ -277,9 +277,9 @@ the sequencer is placed.
      - WEN opens with the wordline, so a lead taken over the wordlines alone leaves the write
        driver fighting precharge, and later clock gates eat hold margin.
      - medium
-     - The lead is taken over WL, RWL and WEN, and every clock gate keeps its flow check with
+     - The precharge lead is taken over WL, RWL and WEN, and every clock gate keeps its flow check with
        positive hold slack at the fast library.
-     - Row precharge_lead takes the lead over WL, RWL and WEN. ``ctrl_flow``: 0 unconstrained
+     - Row precharge_lead takes the precharge lead over WL, RWL and WEN. ``ctrl_flow``: 0 unconstrained
        gate pins, least gating hold slack 0.124 ns at the fast library (precharge_gate/B1).
    * - R25
      - A shared layout module can move the asymmetric latch wire patch onto the VSS strap.

@@ -884,8 +884,9 @@ One missing strap via passes 50 ps
 
 With a strap column on the left of every group, the far group's cells sit at most 14 um of poly
 from a strap, and the drawn array reads 9.1 ps at tt, 3.8 ps at ss and 9.0 ps at ff between the
-far and near cell of row 5 (clean-clone CI run of commit 8bcd9d7; at ss two runs outside CI read
-4.6 and 4.9 ps, because the step control moves that figure by about 1 ps). With row 5's via in
+far and near cell of row 5 (clean-clone CI run of commit 8bcd9d7). At ss the figure moves by up
+to 2 ps from run to run (4.6 and 4.9 ps outside CI, 2.9 ps in the clean-clone run of 7c5beff),
+with the extraction's node order and the step control, while tt and ff stay within 0.02 ps. With row 5's via in
 strap column 3 dropped, the last group is fed through about 30 um of poly from strap column 2
 and the figure reads 31.1 to 36.0 ps over the three corners, still inside the 50 ps that the plan
 set for the far cell. A missing via in another strap column leaves its groups fed from both

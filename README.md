@@ -54,7 +54,9 @@ figures, energy, standby current and area.
 Every own row of the four configurations is met as well, the stretch rows included. Among them,
 precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and equaliser PMOS are off,
 before any wordline, RWL or WEN reaches 20 % of VDD, at every corner (least 61 ps, at ff). The
-run took 178.9 CPU minutes, 38 minutes on 8 cores.
+run took 178.9 CPU minutes, 38 minutes on 8 cores. The clean-clone run of commit 7c5beff
+(documents and a layout refactor that leaves every GDS byte for byte the same) gave the same
+figures of the macro configuration and the replica in 159.1 CPU minutes.
 
 ### Schematic and drawn blocks
 

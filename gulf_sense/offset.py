@@ -10,7 +10,7 @@ from gulf_sense import raw
 
 RAW_NAME = "sa_offset.raw"
 SLICES = 4
-RANGE_MV = 64.0
+END_MIN_MV = 32.0
 CHECK_SPLIT_MV = 10.0
 WORD_BITS = 16
 
@@ -42,23 +42,31 @@ def read_table(path):
 
 
 def slice_offset(splits, reads, phase, slice_index=0):
-    """Signed split (BL minus BLB, mV) at which one slice's decision flips."""
+    """Signed split (BL minus BLB, mV) at which one slice's decision flips.
+
+    The splits are those the bench saw at SAE, so the two ends need only lie on either side of
+    zero and at least END_MIN_MV out.
+    """
     ends = phase == PHASE_ENDS
     if not ends.any():
         raise OffsetError(f"slice {slice_index}: no end-of-range reads")
-    for split, read in zip(splits[ends], reads[ends]):
-        if abs(abs(split) - RANGE_MV) > 1e-6:
-            raise OffsetError(f"slice {slice_index}: end read at {split:g} mV, expected +/-{RANGE_MV:g}")
+    end_splits = splits[ends]
+    if end_splits.min() > -END_MIN_MV or end_splits.max() < END_MIN_MV:
+        raise OffsetError(
+            f"slice {slice_index}: end reads at {end_splits.tolist()} mV, expected one at or below "
+            f"-{END_MIN_MV:g} mV and one at or above +{END_MIN_MV:g} mV"
+        )
+    for split, read in zip(end_splits, reads[ends]):
         if read != (split > 0):
             raise OffsetError(
-                f"slice {slice_index}: read {read} at {split:+g} mV, wrong polarity or no flip inside +/-{RANGE_MV:g} mV"
+                f"slice {slice_index}: read {read} at {split:+g} mV, wrong polarity or no flip inside the end reads"
             )
 
     search = (phase == PHASE_ENDS) | (phase == PHASE_BISECT)
     ones = splits[search][reads[search] == 1]
     zeros = splits[search][reads[search] == 0]
     if len(ones) == 0 or len(zeros) == 0:
-        raise OffsetError(f"slice {slice_index}: no flip found inside +/-{RANGE_MV:g} mV")
+        raise OffsetError(f"slice {slice_index}: no flip found inside the end reads")
     high = ones.min()
     low = zeros.max()
     if low >= high:
@@ -66,12 +74,14 @@ def slice_offset(splits, reads, phase, slice_index=0):
     return 0.5 * (low + high)
 
 
-def check_split(splits, phase):
-    """The fixed split (mV) of the reduced-split reads, the same for every slice and sign."""
-    values = np.unique(np.round(np.abs(splits[phase == PHASE_CHECK]), 6))
-    if len(values) != 1:
-        raise OffsetError(f"reduced-split reads at {values.tolist()} mV, expected one split")
-    return float(values[0])
+def check_splits(splits, phase):
+    """The signed splits (mV) of the reduced-split reads, one per read."""
+    values = splits[phase == PHASE_CHECK].ravel()
+    if values.size == 0:
+        raise OffsetError("no reduced-split reads")
+    if (values > 0).sum() != (values < 0).sum():
+        raise OffsetError(f"reduced-split reads at {values.tolist()} mV, expected as many of each sign")
+    return values
 
 
 def wrong_reads(splits, reads, phase):
@@ -120,15 +130,21 @@ def bit_yield(split_mv, mean_mv, sigma_mv):
 
 
 # YIELD CHECK AT A REDUCED SPLIT
-def expected_wrong(mean_mv, sigma_mv, reads_per_sign, split_mv=CHECK_SPLIT_MV):
-    """Probability of a wrong read at +split and at -split, and the expected count."""
-    wrong_high = stats.norm.sf((split_mv - mean_mv) / sigma_mv)
-    wrong_low = stats.norm.cdf((-split_mv - mean_mv) / sigma_mv)
-    return wrong_high, wrong_low, reads_per_sign * (wrong_high + wrong_low)
+def expected_wrong(mean_mv, sigma_mv, splits_mv):
+    """Expected count of wrong reads over reads at the given signed splits."""
+    splits_mv = np.asarray(splits_mv, dtype=float)
+    wrong = np.where(splits_mv > 0,
+                     stats.norm.sf((splits_mv - mean_mv) / sigma_mv),
+                     stats.norm.cdf((splits_mv - mean_mv) / sigma_mv))
+    return float(wrong.sum())
 
 
 def yield_check(offsets, observed, reads, split_mv=CHECK_SPLIT_MV, confidence=0.997):
-    """Predicted wrong reads from Phi and the binomial bounds on the observed count."""
+    """Predicted wrong reads from Phi and the binomial bounds on the observed count.
+
+    split_mv is either one magnitude, read half the time at each sign, or the signed split of
+    every read.
+    """
     offsets = np.asarray(offsets, dtype=float)
     if offsets.size < 2 or reads < 2:
         raise OffsetError("need at least two offsets and two reads")
@@ -136,8 +152,12 @@ def yield_check(offsets, observed, reads, split_mv=CHECK_SPLIT_MV, confidence=0.
     sigma = float(offsets.std(ddof=1))
     if sigma <= 0:
         raise OffsetError("offsets have no spread, mismatch does not act")
-    reads_per_sign = reads // 2
-    wrong_high, wrong_low, predicted = expected_wrong(mean, sigma, reads_per_sign, split_mv)
+    splits = np.atleast_1d(np.asarray(split_mv, dtype=float))
+    if splits.size == 1:
+        splits = np.concatenate([np.full(reads // 2, abs(splits[0])), np.full(reads - reads // 2, -abs(splits[0]))])
+    if splits.size != reads:
+        raise OffsetError(f"{splits.size} splits for {reads} reads")
+    predicted = expected_wrong(mean, sigma, splits)
     probability = predicted / reads
     low, high = stats.binom.interval(confidence, reads, probability)
     return {
@@ -185,20 +205,15 @@ def command_summary(args):
 
 def command_yieldcheck(args):
     results = _run_dirs(args.dirs)
-    splits = set()
+    splits = []
     for folder in args.dirs:
         phase, table_splits, _ = read_table(Path(folder) / RAW_NAME)
-        splits.add(check_split(table_splits, phase))
-    if len(splits) != 1:
-        raise OffsetError(f"the runs read at different fixed splits: {sorted(splits)} mV")
-    split = splits.pop()
-    if args.split is not None and abs(args.split - split) > 1e-6:
-        raise OffsetError(f"--split {args.split:g} mV, but the runs read at {split:g} mV")
+        splits.append(check_splits(table_splits, phase))
+    splits = np.concatenate(splits)
     offsets = [value for run, _ in results for value in run]
     observed = sum(wrong for _, wrong in results)
-    reads = 2 * SLICES * len(results)
-    check = yield_check(offsets, observed, reads, split)
-    print(f"split_mv = {split:g}")
+    check = yield_check(offsets, observed, splits.size, splits)
+    print(f"split_mv = {np.abs(splits).mean():.2f} (from {np.abs(splits).min():.2f} to {np.abs(splits).max():.2f})")
     print(f"reads = {check['reads']}")
     print(f"predicted_wrong = {check['predicted']:.3f}")
     print(f"observed_wrong = {check['observed']}")
@@ -228,7 +243,6 @@ def main(argv=None):
     summary_parser.set_defaults(handler=command_summary)
     check = commands.add_parser("yieldcheck", help="wrong reads at the reduced split against Phi")
     check.add_argument("dirs", nargs="+")
-    check.add_argument("--split", type=float, default=None, help="expected fixed split, mV (default: as the runs read)")
     check.set_defaults(handler=command_yieldcheck)
     args = parser.parse_args(argv)
     try:

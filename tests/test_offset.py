@@ -8,14 +8,17 @@ STEPS_BISECT = 8
 RESOLUTION_MV = 0.25  # half the last bracket, 128 mV / 2**8 / 2
 
 
-def search_table(true_offsets, swapped=False, wrong_at_check=()):
-    """The table the deck writes for slices with the given offsets (mV)."""
+def search_table(true_offsets, swapped=False, wrong_at_check=(), end_mv=64.0, seen=None):
+    """The table the deck writes for slices with the given offsets (mV).
+
+    seen maps the split that the search aims at to the split that the bench records at SAE.
+    """
     slices = len(true_offsets)
-    low = np.full(slices, -64.0)
-    high = np.full(slices, 64.0)
+    low = np.full(slices, -end_mv)
+    high = np.full(slices, end_mv)
     phases, splits = [], []
     phases += [offset.PHASE_ENDS] * 2
-    splits += [np.full(slices, -64.0), np.full(slices, 64.0)]
+    splits += [np.full(slices, -end_mv), np.full(slices, end_mv)]
     reads = []
 
     def decide(split):
@@ -41,7 +44,10 @@ def search_table(true_offsets, swapped=False, wrong_at_check=()):
         phases.append(offset.PHASE_CHECK)
         splits.append(split)
         reads.append(read)
-    return np.array(phases, float), np.array(splits), np.array(reads)
+    splits = np.array(splits)
+    if seen is not None:
+        splits = seen(splits)
+    return np.array(phases, float), splits, np.array(reads)
 
 
 def write_raw(path, phase, splits, reads):
@@ -117,6 +123,26 @@ def test_known_gaussian_set(tmp_path):
     assert figures["mean_mv"] == pytest.approx(np.mean(true_offsets), abs=0.1)
 
 
+def test_offset_from_splits_seen_at_sae(tmp_path):
+    # the bench sets a cell current and records the split it gives at SAE, which is neither
+    # the aimed split nor round; the decisions follow the recorded split
+    def seen(target):
+        return 1.38 * target - 2.1
+
+    true_offsets = np.array([9.7, -23.4, 0.6, 41.0])
+    aimed = (true_offsets + 2.1) / 1.38
+    phase, splits, reads = search_table(aimed, seen=seen)
+    write_raw(tmp_path / offset.RAW_NAME, phase, splits, reads)
+    offsets, _ = offset.run_figures(tmp_path / offset.RAW_NAME)
+    assert np.max(np.abs(np.array(offsets) - true_offsets)) <= 1.38 * RESOLUTION_MV
+
+
+def test_short_end_reads_fail(tmp_path):
+    write_raw(tmp_path / offset.RAW_NAME, *search_table([1.0, 2.0, 3.0, 4.0], end_mv=20.0))
+    with pytest.raises(offset.OffsetError, match="end reads"):
+        offset.run_figures(tmp_path / offset.RAW_NAME)
+
+
 # BROKEN RUNS
 def test_swapped_bitlines_fail(tmp_path, capsys):
     write_run(tmp_path, [1.0, 2.0, 3.0, 4.0], swapped=True)
@@ -190,6 +216,21 @@ def test_yield_check_known_numbers():
     assert check["passed"]
     assert not offset.yield_check(offsets, observed=40, reads=320, split_mv=15.0)["passed"]
     assert not offset.yield_check(offsets, observed=2, reads=320, split_mv=15.0)["passed"]
+
+
+def test_yield_check_reads_at_their_own_splits():
+    offsets = np.array([-9.0, 9.0] * 20)
+    sigma = np.std(offsets, ddof=1)
+    splits = np.array([8.0, -12.0, 10.5, -9.5])
+    expected = (stats.norm.sf(8.0 / sigma) + stats.norm.cdf(-12.0 / sigma)
+                + stats.norm.sf(10.5 / sigma) + stats.norm.cdf(-9.5 / sigma))
+    check = offset.yield_check(offsets, observed=1, reads=4, split_mv=splits)
+    assert check["predicted"] == pytest.approx(expected, rel=1e-9)
+    # the same splits in the other order predict the same count
+    again = offset.yield_check(offsets, observed=1, reads=4, split_mv=splits[::-1])
+    assert again["predicted"] == pytest.approx(expected, rel=1e-9)
+    with pytest.raises(offset.OffsetError, match="splits"):
+        offset.yield_check(offsets, observed=1, reads=5, split_mv=splits)
 
 
 def test_yieldcheck_command(tmp_path, capsys):

@@ -3,10 +3,12 @@
 .subckt sense_amp BL BLB PRE_B SAE Q VDD VSS
 
 * ACCESS DEVICES
-* minimum width keeps the latch's own capacitance low (Design Analysis of Latch-Type Sense
-* Amplifiers for SRAMs, section 4.3)
-XPACCBL OUT SAE BL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPACCBLB OUTB SAE BLB VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The gates take ACCESS, a local copy of SAE, so their width does not load the SAE line. At
+* 0.42 um the latch nodes lagged a falling bitline by about 0.15 ns at ss (about 22 fF on OUT),
+* and a split still arriving at SAE reached the latch only in part. 1 um follows it within
+* about 60 ps.
+XPACCBL OUT ACCESS BL VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPACCBLB OUTB ACCESS BLB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * LATCH PRECHARGE
 * Through the access devices alone, the low output was still 0.2 V below the other one at the
@@ -50,10 +52,18 @@ XNSENOUTB OUTB_LOW OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * In a write the access device leaves OUT or OUTB near 0.8 V, where a sensing inverter would
 * conduct for the whole write. The shared header opens only while SAE is high. With SAE low the
 * sensing outputs can only be held low, which is their idle state, so nothing races at SAE's rise.
-XPSAEB SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSAEB SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The SAE inverter takes the place of the access gates on SAE (1.68 um either way), so the SAE
+* line keeps its load.
+XPSAEB SAE_B SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNSAEB SAE_B SAE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * twice a sensing pfet, so the header costs the rising sensing output little
 XPSENHEAD SENSE_SUPPLY SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* ACCESS DRIVER
+* Isolation is a sharp edge two inverters after SAE, once the footswitch has begun to pull, so
+* the latch follows the bitlines up to that edge whatever the slope of SAE.
+XPACCDRV ACCESS SAE_B VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNACCDRV ACCESS SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SET AND RESET GATES
 * NAND2 with SAE: a write leaves OUT or OUTB near 0.5 V while SAE is low, and the gate keeps it

@@ -20,7 +20,7 @@ OUT_X = 1.015
 
 # Stretch lines (y, extra height): every edge above a line moves up by its extra height, which
 # opens the spacing across it without redrawing the rows above.
-STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.1), (-14.1, 0.05), (-22.3, 0.02),
+STRETCH = [(-8.6, 0.05), (-9.05, 0.05), (-10.3, 1.2), (-11.95, 0.68), (-14.1, 0.05), (-22.3, 0.02),
            (-26.1, 0.05), (-33.15, 0.02), (-33.46, 0.42)]
 
 bands = []  # (bottom, top, kind) for wells and implants
@@ -112,15 +112,7 @@ def slice_devices():
     latch_precharge()
 
     # ACCESS DEVICES
-    for side in (-1, 1):
-        outer, inner = ("BL", "OUT") if side < 0 else ("BLB", "OUTB")
-        row(-1.6 if side < 0 else 0.87, -11.47, 0.42,
-            [(outer if side < 0 else inner, 0.29), 0.15, (inner if side < 0 else outer, 0.29)])
-        box(POLY, side * 1.31, -11.47, side * 1.16, -11.19)
-        mcon(side * BL_X, -11.68)
-        mcon(side * OUT_X, -11.68)
-    pad(0.5, -11.265, "h")
-    stack(0.5, -11.265)
+    access_devices()
 
     # LATCH
     row(-0.685, -12.0, 2.0, [("OUT", 0.29), 0.25, ("VDD", 0.29), 0.25, ("OUTB", 0.29)])
@@ -154,6 +146,18 @@ def slice_devices():
     for side in (-1, 1):
         wire(MET1, [(side * OUT_X, -11.6), (side * OUT_X, -23.15)], 0.23)
 
+    # ACCESS LINE
+    # ACCESS runs down the centre line to load OUT and OUTB alike, and splits around the
+    # footswitch's SAE contact on both sides.
+    wire(MET1, [(0, -11.75), (0, -21.6)], 0.23)
+    wire(MET1, [(-0.45, -21.6), (0.45, -21.6)], 0.23)
+    for side in (-1, 1):
+        wire(MET1, [(side * 0.45, -21.6), (side * 0.45, -22.55)], 0.23)
+    wire(MET1, [(-0.45, -22.55), (0.45, -22.55)], 0.23)
+    wire(MET1, [(0, -22.55), (0, -24.2)], 0.23)
+    wire(MET1, [(-1.12, -24.2), (1.12, -24.2)], 0.23)
+    mcon(-1.12, -24.2)
+
     # FOOTSWITCH
     row(-0.585, -20.3, 1.5, [("VSS", 0.29), 0.15, ("TAIL", 0.29), 0.15, ("VSS", 0.29)])
     box(POLY, -0.295, -22.24, 0.295, -21.91)
@@ -175,17 +179,11 @@ def slice_devices():
         box(LI, side * 0.645, -25.3, side * 0.475, -23.6)
         mcon(side * 0.56, -25.2)
 
-    # SENSE ENABLE INVERTER
-    row(-1.705, -23.45, 0.42, [("VSS", 0.29), 0.15, ("SAE_B", 0.29)])
-    row(-1.705, -24.99, 0.42, [("VDD", 0.29), 0.15, ("SAE_B", 0.29)])
-    link(-1.34, 0.15, -24.99, -23.87)
-    box(POLY, -1.695, -24.805, -1.265, -24.475)
-    pad(-1.56, -24.64)
-    stack(-1.56, -24.64)
-    box(LI, -1.645, -23.7, -1.475, -22.6)
-    box(LI, -1.645, -27.5, -1.475, -25.2)
-    box(LI, -1.205, -26.0, -1.035, -23.6)
-    box(LI, -1.205, -26.0, 0.22, -25.83)
+    # SENSE ENABLE INVERTER AND ACCESS DRIVER
+    sense_enable()
+    for side in (-1, 1):  # sources to the taps
+        box(LI, side * 1.645, -23.7, side * 1.475, -22.6)
+        box(LI, side * 1.645, -27.5, side * 1.475, -25.2)
 
     # SENSING SUPPLY HEADER
     row(-0.145, -26.21, 0.84, [("SENSE_SUPPLY", 0.29), 0.15, ("VDD", 0.29)])
@@ -320,6 +318,72 @@ def latch_precharge():
     in_place = False
 
 
+def access_devices():
+    """Access pair, 1 um wide, with ACCESS on a poly line of its own above them."""
+    global in_place
+    top = stretch(-11.47)
+    middle = top - 0.5
+    line_y = stretch(-11.265)
+    bar_y = stretch(-11.75)
+    in_place = True
+
+    for side in (-1, 1):
+        outer, inner = ("BL", "OUT") if side < 0 else ("BLB", "OUTB")
+        row(-1.6 if side < 0 else 0.87, top, 1.0,
+            [(outer if side < 0 else inner, 0.29), 0.15, (inner if side < 0 else outer, 0.29)])
+        box(POLY, side * 1.31, top, side * 1.16, line_y + 0.075)
+        mcon(side * BL_X, middle)
+        mcon(side * OUT_X, middle)
+        box(MET1, side * BL_X - 0.115, top - 1.07, side * BL_X + 0.115, top)
+
+    # ACCESS pads either side of the VDD strip, joined below the SAE via
+    box(POLY, -1.31, line_y - 0.075, 1.31, line_y + 0.075)
+    for side in (-1, 1):
+        pad(side * 0.5, line_y, "h")
+        mcon(side * 0.5, line_y)
+    wire(MET1, [(-0.5, line_y), (-0.5, bar_y), (0.5, bar_y), (0.5, line_y)], 0.23)
+
+    in_place = False
+
+
+def sense_enable():
+    """SAE inverter on the right of the slice, ACCESS driver on the left. Their outer sources meet
+    across the slice edge and share one diffusion there."""
+    global in_place
+    n_top = stretch(-23.45)
+    p_top = stretch(-24.99)
+    sae_y = stretch(-24.64)
+    header_y = stretch(-25.915)
+    pad_y = p_top - 2.05  # driver gate contact under its pfet, clear of licon.9
+    in_place = True
+
+    # SAE INVERTER
+    row(0.975, n_top, 0.84, [("SAE_B", 0.29), 0.15, ("VSS", 0.29)])
+    row(0.975, p_top, 0.84, [("SAE_B", 0.29), 0.15, ("VDD", 0.29)])
+    box(DIFF, 1.705, n_top - 0.84, 1.795, n_top)
+    box(DIFF, 1.705, p_top - 0.84, 1.795, p_top)
+    link(1.34, 0.15, p_top, n_top - 0.84)
+    box(POLY, 1.265, sae_y - 0.165, 1.695, sae_y + 0.165)
+    pad(1.56, sae_y)
+    stack(1.56, sae_y)
+
+    # ACCESS DRIVER
+    row(-1.705, n_top, 0.84, [("VSS", 0.29), 0.15, ("ACCESS", 0.29)])
+    row(-1.705, p_top, 1.68, [("VDD", 0.29), 0.15, ("ACCESS", 0.29)])
+    link(-1.34, 0.15, p_top, n_top - 0.84)
+    box(LI, -1.205, p_top - 0.5, -1.035, n_top - 0.5)
+    box(POLY, -1.415, pad_y, -1.265, p_top - 1.68)
+    pad(-1.2, pad_y)
+
+    # SAE_B to the header and round the driver pfet to its gate
+    box(LI, 1.035, header_y - 0.085, 1.205, n_top - 0.5)
+    box(LI, -0.685, header_y - 0.085, 1.205, header_y + 0.085)
+    box(LI, -0.685, pad_y - 0.085, -0.515, header_y + 0.085)
+    box(LI, -1.2, pad_y - 0.085, -0.515, pad_y + 0.085)
+
+    in_place = False
+
+
 def slice_labels(index):
     label(f"BL{index}", -BL_X, -0.1)
     label(f"BLB{index}", BL_X, -0.1)
@@ -350,9 +414,6 @@ def draw():
     tap_row(-34.48, "NT")
     tap_row(-39.39, "PT")
 
-    # SENSE ENABLE LINE OVER THE ACCESS DEVICES
-    box(POLY, 0.3, -11.34, SLICES * PITCH - 0.3, -11.19, absolute=True)
-
     # DEVICE BANDS
     for bottom, top, kind in [(-1.53, -1.11, "P"), (-2.65, -2.23, "N"), (-6.1, -4.1, "N"),
                               (-10.12, -7.57, "P"), (-14.0, -11.47, "P"), (-21.8, -15.0, "N"),
@@ -377,6 +438,10 @@ def draw():
     box(MET1, VSS_STRAP - 0.15, bottom, VSS_STRAP + 0.15, top, absolute=True)
     box(MET1, VDD_STRAP - 0.15, bottom, VDD_STRAP + 0.15, top, absolute=True)
     box(MET1, SAE_STRAP - 0.15, -29.2, SAE_STRAP + 0.15, -11.0, absolute=True)
+    # A VSS line carries the last latch shield on up beside the SAE strap. Without it the SAE edge
+    # coupled into BLB3 alone and moved that slice's offset by about 1.5 mV before ACCESS isolated
+    # the latch.
+    box(MET1, SLICES * PITCH + 0.085, -12.3, SLICES * PITCH + 0.315, -10.9, absolute=True)
     for y in (-11.265, -22.075, -24.64, -28.965):
         box(MET2, 0.0, y - 0.16, SAE_STRAP + 0.16, y + 0.16, absolute=True)
         box(VIA, SAE_STRAP - 0.075, y - 0.075, SAE_STRAP + 0.075, y + 0.075, absolute=True)

@@ -150,7 +150,8 @@ while step < steps
     let phase[step] = 1
   end
 
-* The check reads scale each amplifier's conductance by the split of its two end reads.
+* The check reads take each amplifier's conductance from a line through its two end reads,
+* because the split at SAE is not zero at zero conductance.
   if step > 9
     let phase[step] = 2
     let amp = 0
@@ -159,9 +160,10 @@ while step < steps
       let ends[0] = {$name}[0]
       let ends[1] = {$name}[1]
       let per_mv = 2 * range / (ends[1] - ends[0])
-      let conductance[amp] = check_mv * per_mv
+      let centre_mv = (ends[0] + ends[1]) / 2
+      let conductance[amp] = (check_mv - centre_mv) * per_mv
       if step = 11
-        let conductance[amp] = 0 - check_mv * per_mv
+        let conductance[amp] = (0 - check_mv - centre_mv) * per_mv
       end
       let amp = amp + 1
     end

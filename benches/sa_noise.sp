@@ -19,7 +19,7 @@ CBLB2 BLB2 VSS 20f
 CBLB3 BLB3 VSS 20f
 
 * BITLINE SOURCES
-* Each bitline is held at VDD through 5 kohm, as the offset bench holds it with no split.
+* Each bitline is held at VDD through 5 kohm, as the static latch bench holds it with no split.
 * VSPLITBL0 is the input of both analyses, so a split of 1 V on BL0 is the unit of gain.
 VSPLITBL0 SPLIT_BL0 VSS DC {vdd} AC 1
 VSPLITBLB0 SPLIT_BLB0 VSS DC {vdd}

@@ -333,20 +333,77 @@ Offset and yield
 .. image:: img/offset_tt.png
    :width: 420
 
-The sense-amplifier offset is intrinsic, with no trim. Over all four slices of the 40-sample set
-(160 amplifiers, ``make yield-check`` at commit 721de19, record in ``doc/yield_check.txt``) the
-mean is 1.10 to 1.29 mV and the sigma 7.27 to 7.87 mV. A bit reads wrong with probability
-Phi(-(split - |mean|) / sigma), so at the least split of 679 mV (macro bench at fs) a bit lies
-over 80 sigma from failing, and at the specification's 90 mV over 11 sigma.
-The word yield is the sixteenth power of the bit yield. At a reduced split of 10 mV the 320
-reads of each corner's set fail 32 to 34 times against 28 to 34 predicted, inside the 99.7 %
-binomial bounds at every corner.
+The sense-amplifier offset is intrinsic, with no trim. It is the bitline split at SAE's 50 %
+rise at which Q flips, with the split developed as in a read. The ``sa_offset`` bench reads one
+extracted col_slice4 as the macro drives it. The sequencer's own cells (clkbuf_8, inv_6, two
+and3_4, o21ai_4 with inv_16, and2_2) make PRE_B, RPRE_B, RWL and the selected wordline from a
+buffered clock, the extracted replica_sae fires SAE and DONE, and the macro's lines between
+blocks load them. The other three slices load SAE and PRE_B as 165 fF and 75 fF, which at ss
+puts SAE within 20 ps of a run with all four slices drawn. Each bitline carries 12.6 fF, the
+drawn array's wire (9.2 fF) and the drains of its 16 access devices. The selected cell is an
+access device on the wordline in series with a resistor, so its current flows only while the
+wordline is open and DONE ends it. For each amplifier the search sets that resistor: two reads
+at 3 uS of either sign (about 90 mV), eight bisection steps, and two reads near +10 and -10 mV.
+The offset is the midpoint of the two measured splits that bracket the flip of Q, and every
+step starts from the precharged operating point.
+
+Over the 40-sample set (``make yield-check`` at commit f4195ec, record in
+``doc/yield_check.txt``, extracted slices) amplifier 0, which the rows judge, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Offset sigma, amplifier 0 (mV)
+     - 8.34
+     - 7.39
+     - 9.24
+     - 8.10
+     - 7.40
+   * - Offset mean, amplifier 0 (mV)
+     - 0.25
+     - 0.01
+     - 0.75
+     - 0.35
+     - -0.20
+   * - Offset sigma, all 160 amplifiers (mV)
+     - 7.25
+     - 6.45
+     - 7.92
+     - 7.00
+     - 6.55
+   * - Offset mean, all 160 amplifiers (mV)
+     - 1.19
+     - 1.11
+     - 1.15
+     - 1.11
+     - 1.15
+
+The specification's 12 mV is met at every corner, worst 9.24 mV at ff. The stretch row (8 mV)
+is missed at tt, ff and sf by amplifier 0, while the sigma over all 160 amplifiers stays under
+8 mV at every corner. A bit reads wrong with probability Phi(-(split - |mean|) / sigma). With
+the worst sigma of all amplifiers (7.92 mV) and mean (1.19 mV), a bit at the specification's
+90 mV lies 11.2 sigma from failing, and the word yield, the sixteenth power of the bit yield, is
+1 - 3e-28 or better. At the reduced split of about 10 mV (the two check reads, 8.4 to 14.8 mV
+as measured at SAE) the 320 reads of each corner fail 21 to 28 times against 16.8 to 31.0
+predicted from each read's own split, inside the 99.7 % binomial bounds at every corner.
+
+The offset bench's search differs from a read of the macro in one way that matters near the flip.
+Its SR latch starts each step from the operating point, where it can sit between its states, so a
+split within a fraction of a millivolt of the offset can leave Q undecided at the end of the
+window, and the step then counts the way Q leans.
 
 ``make yield-record`` runs a million random word reads of the model at each corner (record in
-``doc/yield_record.txt``, commit 721de19). No read failed at the measured split. At three sigma
-(22 to 24 mV) the wrong bits and words lie inside their 99.7 % binomial bounds at every corner.
+``doc/yield_record.txt``, commit 721de19, with the offsets of the earlier static bench). No read
+failed at the measured split. At three sigma (22 to 24 mV) the wrong bits and words lie inside
+their 99.7 % binomial bounds at every corner.
 The histogram above is made by ``python3 -m gulf_sense.plots histogram`` on the tt folders of
-the yield check of commit 721de19.
+the yield check of commit f4195ec.
 
 The latch's input-referred noise is an estimate from two ``.noise`` analyses of one sense
 amplifier on the extracted slice (``sa_noise`` bench): the kT/C noise held on OUT and OUTB when

@@ -985,3 +985,84 @@ The worst read rose by 0.076 pJ in all, inside the 0.3 pJ that would have called
 The sequencer's share grows by 0.07 pJ with the drawn wordlines, which now carry the poly, the
 met2 strap and the 32 gates of a row as extracted, and the replica's by 0.03 pJ with its drawn
 RBL. The bitlines give back 0.10 pJ.
+
+Offset of a split still arriving
+--------------------------------
+
+The offset bench used to hold each bitline through 5 kohm from a source stepped 1.0 ns before
+SAE, with SAE from a kit buffer, so the latch nodes had settled onto the bitlines before it
+fired and the bench measured the latch alone. In the macro the split is still arriving while SAE
+rises. In a read at ss (macro bench on the extracted slices of commit 2ff6e87, times from CLK)
+SAE passes 10 % at 0.98 ns, before the addressed wordline starts to fall (90 % at 1.03 ns, 10 %
+at 1.16 ns), and takes 0.67 ns from 10 to 90 %.
+``sa_offset`` now reads the slice as the macro does (datasheet, "Offset and yield"). On the
+extracted slices of commit 2ff6e87 it missed the specification's 12 mV at ss and sf (40-sample
+set, ``signoff sim signoff/sram16x16.toml sa_offset --corner C`` in a copy of that commit with
+the new bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplifier 0, sigma / mean (mV)
+     - All 160 amplifiers, sigma / mean (mV)
+   * - ss
+     - 22.92 / 6.65
+     - 20.43 / 0.12
+   * - sf
+     - 28.19 / 9.82
+     - 25.05 / 1.01
+
+The access devices were 0.42 um PMOS with their gates on SAE, into latch nodes of about 22 fF
+(the 1 um2 latch devices). At ss the latch nodes lagged a falling bitline by about 0.15 ns, and
+while SAE rose the access devices lost their drive before the footswitch pulled, so the latch
+started from only part of the split at SAE.
+
+We tried the changes below in scratch copies on the schematic at ss (16 samples, all 64
+amplifiers, ``signoff sim ... sa_offset --corner ss --samples 16 --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Sigma (mV)
+     - Note
+   * - none
+     - 22.2
+     -
+   * - access devices 1.68 um, gates on SAE
+     - 10.9
+     - 12.4 at sf
+   * - access devices 3 um, gates on SAE
+     - 8.8
+     - RWL to SAE 0.502 ns against 0.389 ns on the replica's schematic row, from the SAE load
+   * - SAE detector made a NOR of RBL and RWL, so SAE waits for the wordline to fall
+     - 11.9
+     - SAE 0.44 ns later
+   * - the same with 1.68 um access devices
+     - 9.3
+     - with a three times stronger SAE driver RWL to SAE is still 0.726 ns on the schematic, past the replica's 0.7 ns row
+   * - footswitch behind a local inverter, 1.68 um access devices
+     - 12.1
+     - the latch is cut off before the split has arrived
+   * - access gates on a local inverter of SAE_B (ACCESS), 0.42 um
+     - 8.3
+     -
+   * - the same, 1 um
+     - 6.3
+     - taken
+   * - the same, 1.68 um
+     - 5.8
+     - 6.4 at sf
+   * - the same, 3 um
+     - 5.5
+     -
+
+The access gates now take ACCESS, a copy of SAE two inverters on, and the access devices are 1
+um. The latch keeps following the bitlines through the wider devices while the footswitch
+starts to pull, and a sharp edge then cuts it off, whatever the slope of SAE. The SAE inverter
+grows to 0.84 um, so the SAE line keeps its 1.68 um of gate a column and neither RWL to SAE nor
+the access time moves. Waiting for the wordline was not taken, because RWL to SAE then includes
+the whole RWL pulse. On the schematic (commit e129e60, ``--schematic``, 40 samples) amplifier 0
+reads 6.43, 5.62, 7.21, 6.13 and 5.67 mV at tt, ss, ff, sf and fs, and all 160 amplifiers 7.18,
+6.25, 8.08, 6.88 and 6.32 mV, with means within 0.1 mV.

@@ -291,3 +291,21 @@ the sequencer is placed.
        before and after the move (2,027 polygons and every label alike), and the asymmetric
        latch wire of the patch still lands at x = 7.255 to 7.62 um in slice 2. Both patches
        are applied by ``signoff run`` in CI, which must catch each.
+
+Found in the work
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Read as the macro reads it, the offset sigma was 22.9 mV at ss and 28.2 mV at sf.
+     - high
+     - Access gates on a local driver after SAE, access devices 1 um.
+     - ``sa_offset``, row offset_sigma.

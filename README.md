@@ -42,7 +42,7 @@ figures, energy, standby current and area.
 |---|---|---|---|---|
 | read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.97 ns (tt 1.21 ns) | ss | extracted |
 | bitline split at SAE, least column | 90 mV or more | 679 mV | fs | extracted |
-| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 6.81 mV | ss | extracted slices |
+| sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 9.24 mV (stretch missed) | ff | extracted slices |
 | bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic cell |
 | checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted |
 | read energy per word | 8 pJ or less at tt | 6.96 pJ | tt | extracted |
@@ -63,10 +63,10 @@ figures of the macro configuration and the replica in 159.1 CPU minutes.
 Each figure at every corner, first with every block a schematic, then with the slices extracted
 (both from commit 721de19: `signoff sim signoff/sram16x16.toml macro --schematic` at each corner
 and the runs of its clean clone), then with the array and replica extracted too (the CI run
-above). The schematic offsets are from `signoff sim signoff/sram16x16.toml sa_offset --schematic`
-at each corner at commit a074f79. Offset figures are of slice 0 over the 40-sample set. They do
-not depend on the array or the replica, and moved by at most one 0.5 mV bisection step at ss with
-the offset bench's shorter window (design notes, "Shorter offset window").
+above). The offsets are of amplifier 0 over the 40-sample set, read as the macro reads (the
+split at SAE's 50 % rise at which Q flips, datasheet "Offset and yield"), on the sense amplifier
+of this revision: the schematic ones from `signoff sim signoff/sram16x16.toml sa_offset
+--schematic` at commit e129e60, the extracted ones from `make yield-check` at commit f4195ec.
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
@@ -76,10 +76,10 @@ the offset bench's shorter window (design notes, "Shorter offset window").
 | least split at SAE, macro (mV) | schematic | 1231 | 1237 | 1281 | 1527 | 877 |
 | | slices extracted | 1090 | 1150 | 1100 | 1438 | 746 |
 | | slices, array and replica extracted | 996 | 1007 | 1020 | 1268 | 679 |
-| offset sigma (mV) | schematic | 6.37 | 6.46 | 6.42 | 6.18 | 6.42 |
-| | extracted slices | 6.33 | 6.81 | 6.20 | 6.79 | 6.35 |
-| offset mean (mV) | schematic | 2.25 | 2.33 | 2.24 | 2.23 | 2.28 |
-| | extracted slices | 0.74 | 0.89 | 0.76 | 0.61 | 0.68 |
+| offset sigma (mV) | schematic | 6.43 | 5.62 | 7.21 | 6.13 | 5.67 |
+| | extracted slices | 8.34 | 7.39 | 9.24 | 8.10 | 7.40 |
+| offset mean (mV) | schematic | -0.52 | -0.45 | -0.64 | -0.61 | -0.26 |
+| | extracted slices | 0.25 | 0.01 | 0.75 | 0.35 | -0.20 |
 | read energy, worst read (pJ) | schematic | 6.02 | 4.73 | 7.71 | 4.75 | 4.91 |
 | | slices extracted | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
 | | slices, array and replica extracted | 6.96 | 5.39 | 8.94 | 5.47 | 5.67 |

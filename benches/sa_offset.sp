@@ -45,9 +45,9 @@ XDUT BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 PRE_B VSS VSS VSS VSS VSS SAE Q0 Q1 Q2 
 
 * OTHER SLICES
 * The other three col_slice4 as capacitance on SAE and PRE_B, and the other 12 columns' access
-* gates on the wordline. At ss the values put SAE within 20 ps and PRE_B within 10 ps of a
-* run with all four slices drawn. The SAE load is not linear, and a capacitor gives a slightly
-* sharper SAE top than the slices do (90 % 20 ps early), which the offsets do not depend on.
+* gates on the wordline. At ss the values put the 10, 50 and 90 % points of SAE and PRE_B
+* within 20 ps of a run with all four slices drawn, whose netlist takes ten times as long to
+* expand.
 CSAEREST SAE VSS 165f
 CPREREST PRE_B VSS 75f
 CWLREST WL VSS 10f
@@ -190,7 +190,7 @@ while step < steps
     let amp = amp + 1
   end
 
-* At ss, Q is still moving 1.9 ns after SAE for a split within 0.25 mV of the offset.
+* one read, about 2.2 ns past SAE at ss
   tran 15p 3.8n
   set tranplot = $curplot
   meas tran sae_time when v(sae)=$half rise=1

@@ -1066,3 +1066,53 @@ the access time moves. Waiting for the wordline was not taken, because RWL to SA
 the whole RWL pulse. On the schematic (commit e129e60, ``--schematic``, 40 samples) amplifier 0
 reads 6.43, 5.62, 7.21, 6.13 and 5.67 mV at tt, ss, ff, sf and fs, and all 160 amplifiers 7.18,
 6.25, 8.08, 6.88 and 6.32 mV, with means within 0.1 mV.
+
+The slices were redrawn for the driver and the wider access devices, 0.58 um taller (16.25 x
+42.245 um). ACCESS runs down each strip's centre line between OUT and OUTB. The extracted set
+(``make yield-check`` at commit f4195ec, 40 samples) gives amplifier 0 a sigma of 8.34, 7.39,
+9.24, 8.10 and 7.40 mV at tt, ss, ff, sf and fs, and all 160 amplifiers 7.25, 6.45, 7.92, 7.00
+and 6.55 mV, within 4 % of the schematic set. Amplifier 0 reads about 30 % above its schematic
+figure at every corner, because the extracted devices take other draws. The stretch row's 8 mV
+is missed by amplifier 0 at tt, ff and sf.
+
+The cure has a price. Until ACCESS cuts them off, the 1 um access devices let the latch draw on
+both bitlines while the footswitch starts to pull. In a read at ss the high bitline falls by
+about 0.15 V at SAE. The clean-clone runs of commit 8bcd9d7 (before) and 690734d (after) give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Access time, ss (ns)
+     - 1.966
+     - 1.949
+   * - Least split at SAE, fs (mV)
+     - 679
+     - 487
+   * - Read energy, tt (pJ)
+     - 6.96
+     - 7.59
+   * - Read energy, ff (pJ)
+     - 8.94
+     - 9.87
+   * - RWL to SAE, ss (ns)
+     - 0.593
+     - 0.585
+   * - Held-write current, ff (uA)
+     - 0.93
+     - 1.31
+   * - CI (CPU minutes)
+     - 178.9
+     - 194.2
+
+The tt read keeps 0.41 pJ under the specification's 8 pJ, and the least split stays above three
+times 90 mV. By block (``make energy-split`` at tt, worst read) the sense amplifiers take 2.417
+pJ against 1.809 pJ at commit cca9a7a and the precharge and bitlines 1.330 against 1.250 pJ,
+while the other blocks moved by 0.05 pJ or less. The held-write current keeps 0.19 uA under its 1.5 uA row. That figure is not
+precise to better than about 0.3 uA, because its window still holds floating nodes that drift.
+Two runs of the same schematic at ff that differed only in the nodes they saved read 1.01 and
+1.27 uA. The offset bench costs about 18 s a sample against 13 s for the static one, about 60
+CPU minutes of CI. Four drawn slices on SAE in place of the capacitors took 29 s a sample to
+expand the netlist alone, so the other three slices stay capacitors.

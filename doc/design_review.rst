@@ -115,11 +115,11 @@ Second review
    * - S4
      - No run counts wrong reads at a reduced split, so a halved offset would pass unseen.
      - medium
-     - ``sa_offset`` also reads each slice at a fixed split of 10 mV of both signs (about 1.5
-       sigma), and the yield code compares the wrong reads with its prediction within binomial
-       bounds.
-     - ``make yield-check``: 40 samples at tt, 24.5 wrong reads predicted of 320, 21 observed,
-       bounds 12 to 40.
+     - ``sa_offset`` also reads each slice near 10 mV of both signs (about 1.5 sigma), and the
+       yield code compares the wrong reads with its prediction from each read's split at SAE
+       within binomial bounds.
+     - ``make yield-check`` at commit f4195ec: 40 samples at tt, 24.6 wrong reads predicted of
+       320, 25 observed, bounds 12 to 40.
    * - S5
      - With CLK held high in a write, the floating replica bitline leaks down and fires SAE,
        and Q takes the written data.

@@ -29,7 +29,7 @@ inputs, predecodes the row and times precharge, wordline and write.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 8bcd9d7 (`signoff run` on every
+The figures below come from the clean-clone `.ci/run` of commit 690734d (`signoff run` on every
 configuration), whose circuits are those of this revision. col_slice4, array16x16 and
 replica_sae are simulated from their Magic extractions (capacitance only in the macro's benches),
 and the synthesised sequencer from its netlist on the kit's cell transistors. The bitcell stays a
@@ -40,42 +40,45 @@ figures, energy, standby current and area.
 
 | figure | limit | result | worst corner | source |
 |---|---|---|---|---|
-| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.97 ns (tt 1.21 ns) | ss | extracted |
-| bitline split at SAE, least column | 90 mV or more | 679 mV | fs | extracted |
+| read access time, CLK to the last Q | 4.5 ns or less (stretch 3.0) | 1.95 ns (tt 1.22 ns) | ss | extracted |
+| bitline split at SAE, least column | 90 mV or more | 487 mV | fs | extracted |
 | sense-amplifier offset sigma, 40 samples, no trim | 12 mV or less (stretch 8) | 9.24 mV (stretch missed) | ff | extracted slices |
 | bitcell read SNM, no mismatch, -40 and 85 C | 120 mV or more | 311 mV | sf, 85 C | schematic cell |
 | checkerboard and inverse, words right with Q held | 32 of 32 | 32 at every corner | all | extracted |
-| read energy per word | 8 pJ or less at tt | 6.96 pJ | tt | extracted |
-| model access time against transistors | 15 % or less | 4.34 % | fs | model against extracted |
+| read energy per word | 8 pJ or less at tt | 7.59 pJ | tt | extracted |
+| model access time against transistors | 15 % or less | 3.79 % | fs | model against extracted |
 | sequencer bench failures, reset test | 0 | 0 of 12,000 accesses | | Icarus |
 | sequencer setup and hold slack at a 5 ns period, 5 % derate | 0 ns or more | 0.041 ns, 0.124 ns | fast, fast | OpenROAD flow |
 | sequencer routing violations | 0 | 0 | | OpenROAD flow |
 
-Every own row of the four configurations is met as well, the stretch rows included. Among them,
-precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and equaliser PMOS are off,
-before any wordline, RWL or WEN reaches 20 % of VDD, at every corner (least 61 ps, at ff). The
-run took 178.9 CPU minutes, 38 minutes on 8 cores. The clean-clone run of commit 7c5beff
-(documents and a layout refactor that leaves every GDS byte for byte the same) gave the same
-figures of the macro configuration and the replica in 159.1 CPU minutes.
+Every own row of the four configurations is met as well. Of the stretch rows the access time is
+met and the offset sigma is missed (9.24 mV against 8 mV at ff, and above 8 mV at tt and sf).
+Among the own rows, precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and
+equaliser PMOS are off, before any wordline, RWL or WEN reaches 20 % of VDD, at every corner
+(least 61 ps, at ff). The run took 194.2 CPU minutes, 37 minutes on 8 cores.
 
 ### Schematic and drawn blocks
 
-Each figure at every corner, first with every block a schematic, then with the slices extracted
-(both from commit 721de19: `signoff sim signoff/sram16x16.toml macro --schematic` at each corner
-and the runs of its clean clone), then with the array and replica extracted too (the CI run
-above). The offsets are of amplifier 0 over the 40-sample set, read as the macro reads (the
-split at SAE's 50 % rise at which Q flips, datasheet "Offset and yield"), on the sense amplifier
-of this revision: the schematic ones from `signoff sim signoff/sram16x16.toml sa_offset
---schematic` at commit e129e60, the extracted ones from `make yield-check` at commit f4195ec.
+The access time, split and energy are given first with every block a schematic, then with the
+slices extracted (both from commit 721de19: `signoff sim signoff/sram16x16.toml macro
+--schematic` at each corner and the runs of its clean clone), then with the array and replica
+extracted too (clean-clone run of commit 8bcd9d7). These three rows are of the sense amplifier
+before its access driver. The last row is the design of this revision, everything extracted (the
+CI run above). The offsets are of amplifier 0 over the 40-sample set, read as the macro reads
+(datasheet, "Offset and yield"), on the sense amplifier of this revision: the schematic ones from
+`signoff sim signoff/sram16x16.toml sa_offset --schematic` at commit e129e60, the extracted ones
+from `make yield-check` at commit f4195ec, whose slices are those of the CI run.
 
 | figure | source | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | access time (ns) | schematic | 0.966 | 1.525 | 0.736 | 1.327 | 1.219 |
 | | slices extracted | 1.141 | 1.837 | 0.864 | 1.593 | 1.420 |
 | | slices, array and replica extracted | 1.212 | 1.966 | 0.915 | 1.703 | 1.501 |
+| | with the access driver, all extracted | 1.215 | 1.949 | 0.923 | 1.699 | 1.499 |
 | least split at SAE, macro (mV) | schematic | 1231 | 1237 | 1281 | 1527 | 877 |
 | | slices extracted | 1090 | 1150 | 1100 | 1438 | 746 |
 | | slices, array and replica extracted | 996 | 1007 | 1020 | 1268 | 679 |
+| | with the access driver, all extracted | 694 | 779 | 711 | 1027 | 487 |
 | offset sigma (mV) | schematic | 6.43 | 5.62 | 7.21 | 6.13 | 5.67 |
 | | extracted slices | 8.34 | 7.39 | 9.24 | 8.10 | 7.40 |
 | offset mean (mV) | schematic | -0.52 | -0.45 | -0.64 | -0.61 | -0.26 |
@@ -83,6 +86,7 @@ of this revision: the schematic ones from `signoff sim signoff/sram16x16.toml sa
 | read energy, worst read (pJ) | schematic | 6.02 | 4.73 | 7.71 | 4.75 | 4.91 |
 | | slices extracted | 6.88 | 5.42 | 8.81 | 5.49 | 5.59 |
 | | slices, array and replica extracted | 6.96 | 5.39 | 8.94 | 5.47 | 5.67 |
+| | with the access driver, all extracted | 7.59 | 5.91 | 9.87 | 6.00 | 6.30 |
 
 The slices' extraction slows the read by 16 to 20 %, because SAE fires later behind the SAE strap
 and the latch, the SR stage and the Q driver carry their wiring. With the replica drawn, WL to SAE
@@ -90,25 +94,32 @@ grows by another 26 to 72 ps, mostly from its RBL wire (11.1 fF against an 8 fF 
 drawn wordlines are heavier than their estimate, so CLK to WL grows by 24 to 50 ps while RWL and
 DONE stay where they were. Each cell then has less time before DONE closes its wordline, and the
 least split falls by 67 to 170 mV. The read energy at tt rises by 0.08 pJ (design notes,
-"Replica slower once drawn"). The sigma of the
-extracted slice moves by up to 11 % whenever the slice is redrawn, because Magic numbers the
-devices anew and each device then takes another draw (design notes, "Offset after a redraw").
+"Replica slower once drawn"). The access driver, which took the offset sigma from 22.9 to 7.4 mV
+at ss, costs 0.5 to 0.9 pJ a read and 190 to 310 mV of split, because the latch draws on both
+bitlines through the 1 um access devices until ACCESS cuts them off (design notes, "Offset of a
+split still arriving"). The sigma of amplifier 0 moves by about 30 % at every corner between the schematic and
+the extracted set, because Magic numbers the devices anew and each device then takes another
+draw (design notes, "Offset after a redraw"). Over all 160 amplifiers the two sets agree within
+4 % at every corner.
 
 ### Yield and noise
 
-The offset mean over all 160 amplifiers of each corner's set is 1.10 to 1.29 mV, with sigma 7.27
-to 7.87 mV (`make yield-check` at commit 721de19, record in `doc/yield_check.txt`, extracted
-slices). At the least split of 679 mV (macro bench at fs) a bit lies over 80 sigma from failing,
-and at the specification's 90 mV over 11 sigma. At a reduced split of 10 mV each corner's set
-counted 32 to 34 wrong reads of 320 against 28 to 34 predicted, inside the binomial bounds. The
-model's million-word record (`make yield-record` at commit 721de19, `doc/yield_record.txt`) saw
-no wrong read at the measured split, and at three sigma its wrong bits and words lie inside their
+The offset is the split at SAE's 50 % rise at which Q flips, with the split developed as in a
+read and SAE from the drawn replica (the datasheet's "Offset and yield" gives the bench). Over
+all 160 amplifiers of each corner's set the mean is 1.11 to 1.19 mV and the sigma 6.45 to 7.92
+mV (`make yield-check` at commit f4195ec, record in `doc/yield_check.txt`, extracted slices). At
+the least split of 487 mV (macro bench at fs) a bit lies over 60 sigma from failing, and at the
+specification's 90 mV over 11 sigma. At a reduced split of about 10 mV (7.4 to 14.8 mV as
+measured at SAE) each corner's set counted 21 to 28 wrong reads of 320 against 16.8 to 31.0
+predicted from each read's own split, inside the binomial bounds. The model's million-word
+record (`make yield-record` at commit bb96971 with these offsets, `doc/yield_record.txt`) saw no
+wrong read at the measured split, and at three sigma its wrong bits and words lie inside their
 binomial bounds at every corner.
 
 The latch's input-referred noise is an estimate from two `.noise` analyses of one sense
 amplifier (`sa_noise` bench): the kT/C noise held on OUT and OUTB when the access devices turn
-off, plus the noise that arrives during regeneration from the metastable point. It is 0.80 to
-1.14 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
+off, plus the noise that arrives during regeneration from the metastable point. It is 0.79 to
+1.12 mV on the extracted slice (worst ff). ngspice has no periodic noise analysis and its
 devices are silent in transient, so this is an estimate, and no noise is in the other figures.
 
 ### The macro bench
@@ -123,7 +134,7 @@ each Q drives a sky130_fd_sc_hd__dfxtp_1 D pin and 10 fF.
 
 One read at ss (cycle 50 of the macro bench, word 1, from the CI run above). PRE_B rises 0.32 ns
 after the CLK pin, RWL at 0.62 ns and the wordline at 0.65 ns. DONE (0.79 ns) ends the wordline
-at 1.10 ns, SAE rises at 1.21 ns with a least split of 1.06 V, and the last Q settles at 1.95 ns.
+at 1.10 ns, SAE rises at 1.21 ns with a least split of 0.85 V, and the last Q settles at 1.95 ns.
 `python3 -m gulf_sense.macro events FOLDER --cycle N` prints these times for any access of a
 run, and `python3 -m gulf_sense.plots read FOLDER PNG --cycle N` draws the plot.
 
@@ -143,11 +154,11 @@ a transistor run of the whole macro that writes two words and reads them back.
 
 | corner | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| model access time (ns) | 1.170 | 1.910 | 0.889 | 1.666 | 1.438 |
-| transistor access time (ns) | 1.212 | 1.951 | 0.913 | 1.700 | 1.503 |
-| difference | 3.46 % | 2.08 % | 2.63 % | 2.00 % | 4.34 % |
+| model access time (ns) | 1.182 | 1.918 | 0.904 | 1.686 | 1.440 |
+| transistor access time (ns) | 1.211 | 1.944 | 0.919 | 1.696 | 1.497 |
+| difference | 2.42 % | 1.33 % | 1.66 % | 0.60 % | 3.79 % |
 
-The figures are from the clean-clone run of commit 8bcd9d7, whose transistor runs simulate the
+The figures are from the clean-clone run of commit 690734d, whose transistor runs simulate the
 extracted array, replica and slices (each run prints the definition it used). The model bench's
 transistor run keeps its own 10 ns clock.
 
@@ -156,12 +167,14 @@ transistor run keeps its own 10 ns clock.
 ![col_slice4 as drawn](doc/img/col_slice4.png)
 
 The four column slices of col_slice4 are drawn by `layout/col_slice4.py` (gdstk) at a 3.5 um
-column pitch, 16.25 by 41.665 um with the supply and SAE straps. Each strip holds, from the
+column pitch, 16.25 by 42.245 um with the supply and SAE straps. Each strip holds, from the
 bitline end down, the precharge, the access devices, the latch and the footswitch, the sensing
 and SR-latch stages, and the write driver. The latch quad is two rows with TAIL in the middle of
 each (OUT A TAIL B OUTB above OUTB B TAIL A OUT), OUT and OUTB are routed as mirror images, and a
-VSS shield runs along every strip edge. Without mismatch, the largest offset of the four
-extracted slices is 1.25 mV at ss and 0.75 mV at tt and ff (row offset_systematic, at most 3 mV).
+VSS shield runs along every strip edge. The access devices take their gates from ACCESS, a
+local copy of SAE that runs down each strip's centre line between OUT and OUTB. Without
+mismatch, the largest offset of the four extracted slices on the static bench is 0.25 mV at tt
+and ss and 0.75 mV at ff (row offset_systematic, at most 3 mV).
 
 ![array16x16 as drawn](doc/img/array16x16.png)
 
@@ -178,16 +191,16 @@ drains, precharge, detectors and SAE driver.
 Every drawn block has its own configuration (DRC in KLayout and Magic, LVS, extraction and one
 own row at tt, ss and ff), and `signoff/sram16x16.toml` gives each its `layout` key, so every
 bench that holds it simulates its extraction. The areas are signoff's (clean-clone run of commit
-8bcd9d7).
+690734d).
 
 | block | size (um) | area (um2) | own row | tt, ss, ff |
 |---|---|---|---|---|
-| col_slice4 | 16.25 x 41.665 | 677.06 | largest systematic offset, at most 3 mV | 0.75, 1.25, 0.75 mV |
-| array16x16 (resistive extraction) | 65.6 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 3.8, 9.0 ps |
-| replica_sae | 5.9 x 52.88 | 311.99 | RWL to SAE with four slices, at most 0.7 ns | 0.389, 0.593, 0.312 ns |
+| col_slice4 | 16.25 x 42.245 | 686.48 | largest systematic offset on the static bench, at most 3 mV | 0.25, 0.25, 0.75 mV |
+| array16x16 (resistive extraction) | 65.6 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 4.7, 9.0 ps |
+| replica_sae | 5.9 x 52.88 | 311.99 | RWL to SAE with four slices, at most 0.7 ns | 0.383, 0.585, 0.305 ns |
 
 The macro's floorplan (the sequencer's die at the macro's height, the array above the slices,
-the replica column on the right) gives about 108 by 78.5 um, 8,500 um2. The top level and the
+the replica column on the right) gives about 108 by 79 um, 8,550 um2. The top level and the
 placed sequencer are not drawn yet. The pictures are made by `$PYTHON_EXE layout/plot.py GDS PNG
 WIDTH HEIGHT`.
 
@@ -235,7 +248,7 @@ Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machi
 provides one (signoff, Magic, OpenROAD and its flow scripts, the SKY130 PDK, a Yosys with
 read_slang), installs the Python packages (with gdstk) and calls `make test`. It prints the CPU
 minutes of the whole run at its end, which must stay within 200 so that a 2-core machine ends it
-inside CI's 120 minutes (178.9 CPU minutes for commit 8bcd9d7).
+inside CI's 120 minutes (194.2 CPU minutes for commit 690734d).
 
 ## Layout of the repository
 

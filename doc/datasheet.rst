@@ -440,22 +440,22 @@ Area
      - 2,746 (686.48 each, 16.25 x 42.245 um, at a 16.4 um pitch)
      - drawn, signoff's ``col_slice4.area_um2``
    * - array16x16, 16 x 16 cells of 3.5 x 2.3 um and four strap columns
-     - 2,418.9 (65.6 x 36.8 um)
+     - 2,418.9 (65.73 x 36.8 um, with 0.13 um of nsdm past the last column)
      - drawn, signoff's ``array16x16.area_um2``
    * - replica_sae, 16 replica cells with its detectors and drivers
-     - 311.99 (5.9 x 52.88 um)
+     - 318.87 (6.03 x 52.88 um, with 0.13 um of nsdm past the cells)
      - drawn, signoff's ``replica_sae.area_um2``
    * - Sequencer
      - 2,797 (die, 52.89 um square; 815 of cells)
      - flow, 33 % utilisation
    * - Macro
-     - about 8,550 (108.2 x 79.0 um)
+     - about 8,560 (108.3 x 79.0 um)
      - floorplan: the sequencer's die at the macro's height, then the array above the slices and
        the replica column on the right
 
 The macro's height is the array above the slices (36.8 + 42.245 um). Its width is the sequencer
 at that height (2,797 um2 over 79.0 um, 35.4 um), the four slices at 16.4 um with the last
-slice's straps (66.9 um) and the replica column (5.9 um). The top level is not drawn yet.
+slice's straps (66.9 um) and the replica column (6.03 um). The top level is not drawn yet.
 
 .. image:: img/col_slice4.png
    :width: 200
@@ -485,8 +485,10 @@ with the BL-side node tied to VSS, the BLB track on VDD, rows 0 to 7 on RWL and 
 VSS, beside a tap column. The dummy drains, the replica precharge, the SAE detector and driver
 and the DONE detector sit below it. It passes DRC, LVS and extraction in
 ``signoff/replica_sae.toml``, where RWL to SAE with four drawn slices on SAE takes 0.383 ns at
-tt, 0.585 ns at ss and 0.305 ns at ff (row rwl_to_sae, at most 0.7 ns). The pictures are made
-by ``$PYTHON_EXE layout/plot.py GDS PNG WIDTH HEIGHT``.
+tt, 0.585 ns at ss and 0.305 ns at ff (row rwl_to_sae, at most 0.7 ns). The enclosure of
+diffusion and taps by their implant (nsd.5a and psd.5a, 0.125 um), which neither of signoff's DRC
+decks reports, is checked on the GDS of all three blocks by ``tests/test_implants.py``. The
+pictures are made by ``$PYTHON_EXE layout/plot.py GDS PNG WIDTH HEIGHT``.
 
 Model
 -----

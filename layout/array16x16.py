@@ -91,8 +91,11 @@ def draw(canvas, rows=ROWS, groups=GROUPS):
             canvas.box(MET2, 0.0, y - 0.16, width, y + 0.16)
         canvas.label(f"WL{row}", 0.1, edge + sign * bitcell.WL_STRAP_Y, MET2_TEXT)
 
-        # Implant past the last column's pull-down diffusion
-        canvas.box(NSDM, width, edge + sign * -0.27, width + 0.13, edge + sign * (bitcell.PU_ROW[0] - 0.125))
+        # nsdm 0.13 past each group's last pull-down diffusion, which ends on the cell edge
+        # (nsd.5a, 0.125); inside the array it lies in the next group's strap column
+        for group in range(groups):
+            right = (group + 1) * GROUP_PITCH
+            canvas.box(NSDM, right, edge + sign * -0.27, right + 0.13, edge + sign * (bitcell.PU_ROW[0] - 0.125))
 
     # SUPPLY STRAPS
     for group in range(groups):

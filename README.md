@@ -190,17 +190,23 @@ drains, precharge, detectors and SAE driver.
 
 Every drawn block has its own configuration (DRC in KLayout and Magic, LVS, extraction and one
 own row at tt, ss and ff), and `signoff/sram16x16.toml` gives each its `layout` key, so every
-bench that holds it simulates its extraction. The areas are signoff's (clean-clone run of commit
+bench that holds it simulates its extraction. The KLayout deck that signoff runs has no rule for
+the enclosure of diffusion and taps by their implant (nsd.5a and psd.5a, 0.125 um), and its Magic
+DRC does not report a short one, so `tests/test_implants.py` checks both rules on the GDS of the
+three blocks in pytest, with a planted case (`tests/faults/array_group_nsdm.patch`) that it must
+find. The cell's pull-down diffusion runs on to its left and right edges, so the array carries
+0.13 um of nsdm past the diffusion of each group's last column and the replica column past its
+cells; the sizes below include it. The areas are signoff's (clean-clone run of commit
 690734d).
 
 | block | size (um) | area (um2) | own row | tt, ss, ff |
 |---|---|---|---|---|
 | col_slice4 | 16.25 x 42.245 | 686.48 | largest systematic offset on the static bench, at most 3 mV | 0.25, 0.25, 0.75 mV |
-| array16x16 (resistive extraction) | 65.6 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 4.7, 9.0 ps |
-| replica_sae | 5.9 x 52.88 | 311.99 | RWL to SAE with four slices, at most 0.7 ns | 0.383, 0.585, 0.305 ns |
+| array16x16 (resistive extraction) | 65.73 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 4.7, 9.0 ps |
+| replica_sae | 6.03 x 52.88 | 318.87 | RWL to SAE with four slices, at most 0.7 ns | 0.383, 0.585, 0.305 ns |
 
 The macro's floorplan (the sequencer's die at the macro's height, the array above the slices,
-the replica column on the right) gives about 108 by 79 um, 8,550 um2. The top level and the
+the replica column on the right) gives about 108 by 79 um, 8,560 um2. The top level and the
 placed sequencer are not drawn yet. The pictures are made by `$PYTHON_EXE layout/plot.py GDS PNG
 WIDTH HEIGHT`.
 

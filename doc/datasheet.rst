@@ -473,9 +473,10 @@ The array is drawn by ``layout/array16x16.py`` from the 6T cell of ``layout/bitc
 of four columns has a 2.4 um strap column on its left with the substrate and n-well taps, VDD and
 VSS on met1 where the slices' straps arrive, and a via from each met2 wordline down to its poly.
 The poly wordline runs on through every strap column. The array passes DRC, LVS (256 cells,
-2,048 drawn transistors) and a resistive extraction in ``signoff/array16x16.toml``. The far cell of a row sees its
-wordline 9.1 ps after the near one at tt, 4.7 ps at ss and 9.0 ps at ff (rows wordline_delay,
-at most 50 ps, and wordline_strapped, at most 20 ps).
+2,048 drawn transistors) and a resistive extraction in ``signoff/array16x16.toml``. The far
+cell of a row sees its wordline 9.1 ps after the near one at tt, 3.1 ps at ss and 9.0 ps at ff
+(clean-clone run of commit ca2ea3b; rows wordline_delay, at most 50 ps, and wordline_strapped,
+at most 20 ps).
 
 .. image:: img/replica_sae.png
    :width: 110

@@ -64,9 +64,8 @@ def strap_column(cell):
     box(LI, 0.0, bitcell.VDD_LI_Y[0], STRAP_WIDTH, bitcell.VDD_LI_Y[1])
     cell.mcon(x, y)
 
-    # WELL AND IMPLANT UNDER THE NEIGHBOURING CELL'S EDGE
+    # WELL
     box(NWELL, 0.0, bitcell.NWELL_Y, STRAP_WIDTH, HEIGHT)
-    box(NSDM, STRAP_WIDTH - 0.4, -0.27, STRAP_WIDTH, bitcell.PU_ROW[0] - 0.125)
 
 
 def draw(canvas, rows=ROWS, groups=GROUPS):
@@ -90,12 +89,6 @@ def draw(canvas, rows=ROWS, groups=GROUPS):
             y = edge + sign * middle
             canvas.box(MET2, 0.0, y - 0.16, width, y + 0.16)
         canvas.label(f"WL{row}", 0.1, edge + sign * bitcell.WL_STRAP_Y, MET2_TEXT)
-
-        # nsdm 0.13 past each group's last pull-down diffusion, which ends on the cell edge
-        # (nsd.5a, 0.125); inside the array it lies in the next group's strap column
-        for group in range(groups):
-            right = (group + 1) * GROUP_PITCH
-            canvas.box(NSDM, right, edge + sign * -0.27, right + 0.13, edge + sign * (bitcell.PU_ROW[0] - 0.125))
 
     # SUPPLY STRAPS
     for group in range(groups):

@@ -99,4 +99,6 @@ def draw(canvas, x=0.0, y=0.0, mirrored=False):
     # WELL AND IMPLANTS
     box(NWELL, -half, NWELL_Y, half, HEIGHT)
     box(PSDM, -half, PU_ROW[0] - 0.125, half, HEIGHT)
-    box(NSDM, -half, -0.27, half, PU_ROW[0] - 0.125)
+    # The pull-down diffusion runs on to both cell edges, so its nsdm reaches 0.13 past them
+    # (nsd.5a, 0.125); in a row it lies over the neighbour's own.
+    box(NSDM, -half - 0.13, -0.27, half + 0.13, PU_ROW[0] - 0.125)

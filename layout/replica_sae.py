@@ -258,11 +258,8 @@ def column():
         edge = -(index + 1 if not mirrored else index) * height
         bitcell.draw(canvas, CELL_X, edge, mirrored)
 
-        # nsdm 0.13 past the pull-down diffusion, which ends on the column's right edge (nsd.5a)
-        cell = bitcell.Placed(canvas, CELL_X, edge, mirrored)
-        cell.box(NSDM, bitcell.WIDTH / 2, -0.27, bitcell.WIDTH / 2 + 0.13, bitcell.PU_ROW[0] - 0.125)
-
         # Q onto the VSS rail below it
+        cell = bitcell.Placed(canvas, CELL_X, edge, mirrored)
         cell.box(LI, bitcell.Q_X - 0.085, bitcell.VSS_LI_Y[1], bitcell.Q_X + 0.085, bitcell.Q_LI_Y[0])
 
         # Wordline out to its contact, jogged away from the partner row's wordline

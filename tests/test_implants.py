@@ -60,11 +60,14 @@ def test_implant_encloses_diffusion(drawn, block):
     assert short_enclosures(drawn[block], block) == []
 
 
-def test_group_edge_without_nsdm_is_found(tmp_path):
-    """tests/faults/array_group_nsdm.patch leaves the inner group edges without their strip."""
+def test_cell_nsdm_on_its_edge_is_found(tmp_path):
+    """tests/faults/bitcell_nsdm_at_edge.patch stops the cell's nsdm on its edges: the array's
+    group edges and the replica column's right edge must be found."""
     subprocess.run(["cp", "-r", str(ROOT / "layout"), str(tmp_path)], check=True)
-    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "array_group_nsdm.patch")],
+    subprocess.run(["git", "apply", str(ROOT / "tests" / "faults" / "bitcell_nsdm_at_edge.patch")],
                    cwd=tmp_path, check=True)
-    found = short_enclosures(draw("array16x16", tmp_path), "array16x16")
-    edges = {round(x - 0.062, 1) for rule, x, y in found if rule == "nsd.5a"}
-    assert edges == {16.4, 32.8, 49.2}
+    for block, edges in (("array16x16", [2.4, 16.4, 18.8, 32.8, 35.2, 49.2, 51.6, 65.6]),
+                         ("replica_sae", [5.9])):
+        found = [x for rule, x, y in short_enclosures(draw(block, tmp_path), block) if rule == "nsd.5a"]
+        for edge in edges:
+            assert any(abs(x - edge) < 0.1 for x in found), (block, edge)

@@ -197,10 +197,10 @@ own row at tt, ss and ff), and `signoff/sram16x16.toml` gives each its `layout` 
 bench that holds it simulates its extraction. The KLayout deck that signoff runs has no rule for
 the enclosure of diffusion and taps by their implant (nsd.5a and psd.5a, 0.125 um), and its Magic
 DRC does not report a short one, so `tests/test_implants.py` checks both rules on the GDS of the
-three blocks in pytest, with a planted case (`tests/faults/array_group_nsdm.patch`) that it must
-find. The cell's pull-down diffusion runs on to its left and right edges, so the array carries
-0.13 um of nsdm past the diffusion of each group's last column and the replica column past its
-cells; the sizes below include it. The areas and the own rows are signoff's (clean-clone run
+three blocks in pytest, with a planted case (`tests/faults/bitcell_nsdm_at_edge.patch`) that it
+must find. The cell's pull-down diffusion runs on to its left and right edges, so the cell draws
+its nsdm 0.13 um past both; past the right-hand column of the array and of the replica column
+this lies outside the cells, and the sizes below include it. The areas and the own rows are signoff's (clean-clone run
 of commit ca2ea3b).
 
 | block | size (um) | area (um2) | own row | tt, ss, ff |

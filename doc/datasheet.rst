@@ -474,8 +474,8 @@ of four columns has a 2.4 um strap column on its left with the substrate and n-w
 VSS on met1 where the slices' straps arrive, and a via from each met2 wordline down to its poly.
 The poly wordline runs on through every strap column. The array passes DRC, LVS (256 cells,
 2,048 drawn transistors) and a resistive extraction in ``signoff/array16x16.toml``. The far
-cell of a row sees its wordline 9.1 ps after the near one at tt, 3.1 ps at ss and 9.0 ps at ff
-(clean-clone run of commit ca2ea3b; rows wordline_delay, at most 50 ps, and wordline_strapped,
+cell of a row sees its wordline 9.1 ps after the near one at tt, 3.3 ps at ss and 9.0 ps at ff
+(clean-clone run of commit 043bd76; rows wordline_delay, at most 50 ps, and wordline_strapped,
 at most 20 ps).
 
 .. image:: img/replica_sae.png

@@ -56,10 +56,10 @@ met and the offset sigma is missed (9.24 mV against 8 mV at ff, and above 8 mV a
 Among the own rows, precharge_lead holds PRE_B above VDD - 0.45 V, where the precharge and
 equaliser PMOS are off, before any wordline, RWL or WEN reaches 20 % of VDD, at every corner
 (least 61 ps, at ff). The run took 194.2 CPU minutes, 37 minutes on 8 cores. The clean-clone
-run of commit ca2ea3b, which adds nsdm past the diffusion edges of the array and the replica
-column, gave the same figures for every macro row from the same netlists, but took
-291.8 CPU minutes (55 minutes on 8 cores): an offset sample took 22 to 31 s there against about
-18 s in the run of 690734d. On that machine CI is over its budget of 200 CPU minutes.
+run of commit 043bd76, whose cell draws its nsdm past its diffusion edges, gave the same figures
+for every macro row from the same netlists, but took 295.2 CPU minutes (58 minutes on 8 cores):
+an offset sample took about 29 s on average there against about 18 s in the run of 690734d. On
+that machine CI is over its budget of 200 CPU minutes.
 
 ### Schematic and drawn blocks
 
@@ -201,12 +201,12 @@ three blocks in pytest, with a planted case (`tests/faults/bitcell_nsdm_at_edge.
 must find. The cell's pull-down diffusion runs on to its left and right edges, so the cell draws
 its nsdm 0.13 um past both; past the right-hand column of the array and of the replica column
 this lies outside the cells, and the sizes below include it. The areas and the own rows are signoff's (clean-clone run
-of commit ca2ea3b).
+of commit 043bd76).
 
 | block | size (um) | area (um2) | own row | tt, ss, ff |
 |---|---|---|---|---|
 | col_slice4 | 16.25 x 42.245 | 686.48 | largest systematic offset on the static bench, at most 3 mV | 0.25, 0.25, 0.75 mV |
-| array16x16 (resistive extraction) | 65.73 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 3.1, 9.0 ps |
+| array16x16 (resistive extraction) | 65.73 x 36.8 | 2,418.9 | far cell's wordline against the near cell's, at most 50 ps and 20 ps | 9.1, 3.3, 9.0 ps |
 | replica_sae | 6.03 x 52.88 | 318.87 | RWL to SAE with four slices, at most 0.7 ns | 0.383, 0.585, 0.305 ns |
 
 The macro's floorplan (the sequencer's die at the macro's height, the array above the slices,
@@ -258,7 +258,7 @@ Verilog, Yosys, netgen, KLayout, pip), stops with a message where only the machi
 provides one (signoff, Magic, OpenROAD and its flow scripts, the SKY130 PDK, a Yosys with
 read_slang), installs the Python packages (with gdstk) and calls `make test`. It prints the CPU
 minutes of the whole run at its end, which must stay within 200 so that a 2-core machine ends it
-inside CI's 120 minutes (194.2 CPU minutes for commit 690734d; 291.8 for commit ca2ea3b on a
+inside CI's 120 minutes (194.2 CPU minutes for commit 690734d; 295.2 for commit 043bd76 on a
 slower machine, over that budget).
 
 ## Layout of the repository
